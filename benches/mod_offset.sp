@@ -1,0 +1,68 @@
+mod_offset: modulator input-referred offset, integrator-1 drift with the input shorted
+* Reported rows mod_offset_chop_off and mod_offset_chop_on (20 mismatch samples, tt).
+* bq_sdm with VINP = VINN = VCM and VREFP = VREFN (no reference charge), clocked by
+* bq_clkgen at 500 kHz, biased by ideal PTAT-like currents. After LOOP_RST, integrator 1
+* integrates only what its OTA and switches add: the differential output x1 moves by
+* a1 Vos each clock, so Vos = (x1[k0 + N] - x1[k0]) / (N a1), x1 read just before P2 rises
+* (held), N = 32 clocks (even, so a chopped offset cancels). The run is made with CHOP_EN
+* low, then again with CHOP_EN high on the same mismatch sample (alterparam and reset keep
+* the sample). A missing edge or a failed measure voids the figure.
+.include cells/bq_sdm.spice
+.param chop_en=0
+.param a1=0.25
+
+vdd vdd 0 {vdd}
+vck ck_src 0 pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
+rck ck_src clk 50
+cck clk 0 2p
+ven en 0 {vdd}
+vchen chop_en 0 {vdd*chop_en}
+vrst loop_rst 0 pwl(0 {vdd} 7.5u {vdd} 7.505u 0)
+vref vref 0 0.8
+ib1 vdd ib1 1u
+ib2 vdd ib2 0.5u
+ibx vdd ibx 0.5u
+xclk vdd 0 clk en chop_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb cmpclk bq_clkgen
+xsdm vdd 0 vcm vcm vref vref vcm p1 p1b p2 p2b p1d p1db p2d p2db chop chopb cmpclk
++ ib1 ib2 ibx loop_rst bs bq_sdm
+
+.control
+save v(p2) v(xsdm.x1p) v(xsdm.x1n)
+* run 1: chopping off
+tran 10n 76u 0 50n
+let ta = -1
+let tb = -1
+meas tran ta when v(p2)=0.9 rise=5
+meas tran tb when v(p2)=0.9 rise=37
+if (ta > 0) & (tb > ta)
+  let x1 = v(xsdm.x1p) - v(xsdm.x1n)
+  let tas = ta - 20n
+  let tbs = tb - 20n
+  meas tran xa find x1 at=$&tas
+  meas tran xb find x1 at=$&tbs
+  let vos = (xb - xa) / (32 * 0.25) * 1e6
+  echo "vos_off_uv = $&vos"
+else
+  echo "mod_offset: P2 edges not found with chopping off; no figure"
+end
+* run 2: chopping on, same mismatch sample
+alterparam chop_en=1
+reset
+tran 10n 76u 0 50n
+let ta = -1
+let tb = -1
+meas tran ta when v(p2)=0.9 rise=5
+meas tran tb when v(p2)=0.9 rise=37
+if (ta > 0) & (tb > ta)
+  let x1 = v(xsdm.x1p) - v(xsdm.x1n)
+  let tas = ta - 20n
+  let tbs = tb - 20n
+  meas tran xa find x1 at=$&tas
+  meas tran xb find x1 at=$&tbs
+  let vos = (xb - xa) / (32 * 0.25) * 1e6
+  echo "vos_on_uv = $&vos"
+else
+  echo "mod_offset: P2 edges not found with chopping on; no figure"
+end
+.endc
+.end

@@ -1,0 +1,51 @@
+power: supply power of the whole bq_afe at 1.8 V, 27 C, from a transient
+* Specification row 7. The mean supply current over 16 clocks after the PTAT has settled
+* and the loop runs (LOOP_RST released), times the supply: analog_uw covers the analog
+* blocks and the clock generator. The counter (bq_ctrl) is not on transistors yet, so no
+* total_uw is printed and row 7 stays pending with this figure (signoff/pending).
+* Same bench reference and clock as conv256; reference and clock current come from the
+* bench and are not counted (they are printed apart).
+.include cells/bq_sdm.spice
+.include cells/bq_afe.spice
+
+vdd vdd 0 {vdd}
+vrp vrp_src 0 1.225
+vrn vrn_src 0 0.375
+rrp vrp_src vrefp 1k
+rrn vrn_src vrefn 1k
+crp vrefp 0 5p
+crn vrefn 0 5p
+vck ck_src 0 pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
+rck ck_src clk 50
+cck clk 0 2p
+* code 32
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+ven en 0 {vdd}
+vchen chop_en 0 {vdd}
+vrst loop_rst 0 pwl(0 {vdd} 21.5u {vdd} 21.505u 0)
+
+xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
+
+.control
+save i(vdd) i(vrp) i(vrn) i(vck) v(xafe.vinp) v(xafe.vinn)
+tran 10n 64.5u 0 50n
+* 16 clocks, 32.5 .. 64.5 us (the loop has run 5 clocks since LOOP_RST fell)
+meas tran idd avg i(vdd) from=32.5u to=64.5u
+meas tran iref avg i(vrp) from=32.5u to=64.5u
+meas tran vin1 avg v(xafe.vinp) from=30.5u to=32.5u
+meas tran vin2 avg v(xafe.vinp) from=62.5u to=64.5u
+if abs(vin2 - vin1) > 1e-3*abs(vin1)
+  echo "power: the input still moves ($&vin1 V, $&vin2 V): the PTAT has not settled; no figure"
+else
+  let analog = -idd * {vdd} * 1e6
+  let refuw = abs(iref) * 1.225e6
+  echo "analog_uw = $&analog"
+  echo "ref_uw = $&refuw"
+end
+.endc
+.end
