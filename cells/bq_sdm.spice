@@ -15,8 +15,9 @@
 * loop reset set.
 * LOOP_RST (active high) ties the summing nodes to VCM and the OTA outputs to VCM (so
 * both feedback caps hold zero differential charge) and presets the comparator's SR latch
-* to b = 0 (design review R5). The first decision worth counting follows the first
-* integration after LOOP_RST falls.
+* to b = 0 until the first P2 after it falls (design review R5). LOOP_RST must fall outside
+* P2. The first integration after it uses b = 0; the first decision worth counting is the
+* one on the P1 after that integration (x2 no longer 0).
 *
 * VCM: a res_high_po divider, 0.45 VDD (0.73 V at 1.62 V, 0.89 V at 1.98 V), 1.5 uA at
 * 1.8 V, decoupled by 4 pF of MIM; it serves as VCMI and VCMO of both OTAs and as the
@@ -55,6 +56,12 @@ xn2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends bq_sdm_nand2
+.subckt bq_sdm_nor2 A B Y VDD VSS
+xn1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xp2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends bq_sdm_nor2
 
 * 60 kohm segment: res_high_po 0.35 um wide (319 ohm/sq), l 59.4 um (63.7 kohm at
 * l 63.1 um in a tt op run of the kit's model, ends included)
@@ -180,6 +187,13 @@ xs2o X2P VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
 xs2p X2N VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
 xota2 VDD VSS S2P S2N X2P X2N IB2 VCM P1 P2 P1B P2B bq_ota2
 
+* --- comparator preset: RSTX is set by LOOP_RST and cleared by the first P2 after it, so
+* the latch holds b = 0 through the P1 in which the comparator sees x2 = 0 (just after the
+* reset) and the first integration uses b = 0; NOR latch, R = P2 & !LOOP_RST
+xnr_r P2B LOOP_RST RCLR VDD VSS bq_sdm_nor2
+xnr_q RCLR RSTXB RSTX VDD VSS bq_sdm_nor2
+xnr_qb LOOP_RST RSTX RSTXB VDD VSS bq_sdm_nor2
+
 * --- quantiser: StrongARM + SR latch, fires on CMPCLK rising (start of P1)
-xcmp VDD VSS X2P X2N CMPCLK LOOP_RST BS BSB bq_cmp
+xcmp VDD VSS X2P X2N CMPCLK RSTX BS BSB bq_cmp
 .ends bq_sdm

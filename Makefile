@@ -1,0 +1,50 @@
+# bisque-sense: build, simulate and sign off.
+# signoff (the project's sign-off tool), ngspice 45 and the sky130A kit under $(PDK_ROOT)
+# must be on the machine; `make setup` installs the Python packages and system tools used.
+
+PYTHON ?= python3
+CONFIG := signoff/bisque.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: help setup tables convert sim test pytest signoff pending clean
+
+help:
+	@echo "make setup     install what the benches and tests use (apt, pip)"
+	@echo "make tables    rebuild the gm/ID and delay tables in sizing/tables"
+	@echo "make convert   one 256-clock conversion of the whole circuit at tt, 27 C"
+	@echo "make sim BENCH=name [CORNER=tt]   one bench at one corner"
+	@echo "make test      the project's tests and the sign-off run"
+
+setup:
+	@if command -v apt-get >/dev/null 2>&1 && [ "$$(id -u)" = 0 ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync >/dev/null; fi
+	$(PYTHON) -m pip install -q numpy scipy pytest
+
+tables:
+	$(PYTHON) sizing/sizing.py
+	$(PYTHON) sizing/delays.py
+
+convert:
+	signoff sim $(CONFIG) conv256 --corner tt
+
+
+CORNER ?= tt
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off run: SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means all that
+# failed is in signoff/pending; SIGNOFF FAIL or ERROR fails this target.
+signoff:
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "== signoff/pending: figures not met and parts not built yet =="
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+"""The conversion post-processor (benches/conv_post.py) on synthetic conversions."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(HERE, "cases"))
+import conv_wave  # noqa: E402
+
+
+def run(path, n=256):
+    env = dict(os.environ, SIGNOFF_VDD="1.8")
+    env.pop("SIGNOFF_DIR", None)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conv_post.py"), str(path), str(n)],
+                       capture_output=True, text=True, env=env)
+    figs = {}
+    for line in p.stdout.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ", 1)
+            figs[k.strip()] = float(v)
+    return p.returncode, figs, p.stdout
+
+
+@pytest.mark.parametrize("mu", [0.42, 0.6, 0.8])
+def test_ideal_conversion_counts(tmp_path, mu):
+    f = tmp_path / "c.txt"
+    count, ideal = conv_wave.write(f, mu=mu)
+    rc, figs, out = run(f)
+    assert rc == 0, out
+    assert figs["count"] == count
+    assert figs["bad_bits"] == 0
+    assert figs["mu"] == pytest.approx(mu, rel=1e-6)
+    assert figs["count_error"] == pytest.approx(abs(count - ideal), abs=1e-3)
+    assert figs["count_error"] <= 1.5  # the ideal reset loop's residue
+
+
+def test_bit_off_logic_level_voids_count_error(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, mid_bit=100)
+    rc, figs, out = run(f)
+    assert rc != 0
+    assert figs["bad_bits"] == 1
+    assert "count_error" not in figs
+
+
+def test_loop_reset_released_in_p2_is_refused(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, rst_in_p2=True)
+    rc, figs, out = run(f)
+    assert rc != 0
+    assert "LOOP_RST fell during P2" in out
+    assert "count_error" not in figs
+
+
+def test_too_short_a_run_is_refused(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, n=100)
+    rc, figs, out = run(f, n=256)
+    assert rc != 0
+    assert "count_error" not in figs
+
+
+def test_missing_output_is_refused(tmp_path):
+    rc, figs, out = run(tmp_path / "none.txt")
+    assert rc != 0
+    assert not figs
