@@ -47,6 +47,5 @@ linearize
 set wr_singlescale
 wrdata conv256.txt v(bs) v(loop_rst) v(xafe.p1) v(xafe.p2) v(xafe.vinp) v(xafe.vinn)
 + v(vrefp) v(vrefn) v(xafe.vcm) v(xafe.xsdm.x1p) v(xafe.xsdm.x1n) v(xafe.xsdm.x2p) v(xafe.xsdm.x2n)
-echo "trim = $&trim"
 .endc
 .end

@@ -32,7 +32,7 @@ vrst loop_rst 0 pwl(0 {vdd} 21.5u {vdd} 21.505u 0)
 xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
 
 .control
-save i(vdd) i(vrp) i(vrn) i(vck) v(xafe.vinp) v(xafe.vinn)
+save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(xafe.vinp) v(xafe.vinn)
 tran 10n 64.5u 0 50n
 * 16 clocks, 32.5 .. 64.5 us (the loop has run 5 clocks since LOOP_RST fell)
 meas tran idd avg i(vdd) from=32.5u to=64.5u
@@ -42,7 +42,8 @@ meas tran vin2 avg v(xafe.vinp) from=62.5u to=64.5u
 if abs(vin2 - vin1) > 1e-3*abs(vin1)
   echo "power: the input still moves ($&vin1 V, $&vin2 V): the PTAT has not settled; no figure"
 else
-  let analog = -idd * {vdd} * 1e6
+  let vs = v(vdd)[0]
+  let analog = -idd * vs * 1e6
   let refuw = abs(iref) * 1.225e6
   echo "analog_uw = $&analog"
   echo "ref_uw = $&refuw"

@@ -1,0 +1,61 @@
+chain_supply: gain of the PTAT-DAC-S2D chain against the supply (second review, case 1)
+* A part is trimmed once at one supply and then used from 1.62 to 1.98 V: the chain's
+* mirrors see their output VDS move with VDD while their diode sides do not. Operating
+* points of bq_ptat + bq_dac (code 32) + bq_s2d at VDD = 1.62, 1.8 and 1.98 V at the
+* corner's process and temperature; vin_supply_pct = the largest |Vin(VDD) / Vin(1.8 V) - 1|
+* in %. The error budget after trim has 0.35 K left at 105 C (0.09 % of 378 K) for it
+* (project row chain_supply). VCMS is bq_sdm's reference as the S2D sees it: 0.45 VDD
+* through the divider's 297 kohm, with its 4 pF.
+vdd vdd 0 1.8
+bcm vcm_src 0 V = 0.45 * V(vdd)
+rcm vcm_src vcm 297k
+ccm vcm 0 4p
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xptat vdd 0 iptat ib1 ib2 ibx bq_ptat
+* the bias outputs end in diodes as in the consumers
+xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac vdd 0 iptat idac t5 t4 t3 t2 t1 t0 bq_dac
+xs2d vdd 0 idac vinp vinn vcm bq_s2d
+.control
+* each op makes a plot of its own: carry the results across them as control variables
+alter vdd dc = 1.62
+alter vt5 dc = 1.62
+op
+let x = v(vinp) - v(vinn)
+set vlo = "$&x"
+alter vdd dc = 1.8
+alter vt5 dc = 1.8
+op
+let x = v(vinp) - v(vinn)
+set vnom = "$&x"
+alter vdd dc = 1.98
+alter vt5 dc = 1.98
+op
+let x = v(vinp) - v(vinn)
+set vhi = "$&x"
+let vin_lo = $vlo
+let vin_nom = $vnom
+let vin_hi = $vhi
+if (vin_lo > 0.1) & (vin_nom > 0.1) & (vin_hi > 0.1)
+  let d1 = abs(vin_lo / vin_nom - 1) * 100
+  let d2 = abs(vin_hi / vin_nom - 1) * 100
+  let worst = d1
+  if d2 > d1
+    let worst = d2
+  end
+  echo "vin_162 = $&vin_lo"
+  echo "vin_180 = $&vin_nom"
+  echo "vin_198 = $&vin_hi"
+  echo "vin_supply_pct = $&worst"
+else
+  echo "chain_supply: an operating point left Vin under 0.1 V (core off?): no figure"
+end
+.endc
+.end

@@ -1,0 +1,71 @@
+ptat_start: bq_ptat start-up and settling after a 10 us supply ramp
+* The supply ramps 0 -> vdd in 10 us. settle_us is the time from the start of the ramp until
+* IPTAT_DAC stays within 0.1 % of its value at 300 us. It is printed only when that value lies
+* within 5 % of the forced-start operating point (an op seeded on the running state, below)
+* and the start-up has released (its current into the core under 1 nA); a core left in its
+* zero state, or a start-up that never lets go, prints no settle_us and misses the row.
+* startup_leak_na: current from the start-up device into the core's gate node at 300 us.
+
+xdut vdd 0 o1 o2 o3 o4 bq_ptat
+* each output into an NMOS diode to VSS, as its consumer takes it (pin about 0.7 V)
+vm1 o1 l1 0
+vm2 o2 l2 0
+vm3 o3 l3 0
+vm4 o4 l4 0
+xl1 l1 l1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xl2 l2 l2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xl3 l3 l3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xl4 l4 l4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
+
+* transient: ramp from 0; the op below uses the DC value
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* seeds for the forced-start op only (the transient starts at VDD = 0, where the solution
+* is unique, so they do not steer the ramp)
+.nodeset v(xdut.g)=0.4 v(xdut.a)=0.68 v(xdut.b)=0.68 v(xdut.vbn)=0.73 v(xdut.x2)=0.6 v(xdut.d)=0.6 v(xdut.xs)=0
+
+.control
+save i(vm1) @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id]
+tran 0.1u 300u 0 0.1u
+let iout = i(vm1)
+let n = length(iout)
+let ifin = iout[n-1]
+let isu_end = abs(@m.xdut.xms1.msky130_fd_pr__nfet_01v8[id][n-1])
+* last sample outside the 0.1 % band, searched from the end (bounded by the sample count)
+let k = n - 1
+let tlast = -1
+let tv = time
+while k > 0
+  if abs(iout[k] - ifin) > 1e-3 * abs(ifin)
+    let tlast = tv[k]
+    break
+  end
+  let k = k - 1
+end
+* keep the transient's results across the op (vectors stay with their plot)
+let ifin_ua = ifin * 1e6
+let leak_na = isu_end * 1e9
+let tlast_us = tlast * 1e6
+set s_ifin = "$&ifin_ua"
+set s_leak = "$&leak_na"
+set s_tlast = "$&tlast_us"
+* forced-start operating point at the same supply
+op
+let iptat_ua = i(vm1) * 1e6
+let ifin_ua = $s_ifin
+let startup_leak_na = $s_leak
+let tlast_us = $s_tlast
+echo "iptat_ua = $&iptat_ua"
+echo "iptat_300us_ua = $&ifin_ua"
+echo "startup_leak_na = $&startup_leak_na"
+let dev = abs(ifin_ua - iptat_ua) / abs(iptat_ua)
+if dev <= 0.05
+  if startup_leak_na < 1
+    if tlast_us > 0
+      let settle_us = tlast_us
+      echo "settle_us = $&settle_us"
+    end
+  end
+end
+.endc
+.end
