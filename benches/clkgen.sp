@@ -1,11 +1,270 @@
-clkgen probe
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0 2n 2n 1u 2u)
-x1 vdd 0 clk vdd vdd p1 p1b p2 p2b p1d p1db p2d p2db chop chopb cmpclk bq_clkgen
-.tran 1n 4u
+clkgen: bq_clkgen phases, gaps, chopper, enable and current at 500 kHz
+* CLK from a 50 ohm source with 2 ns edges and 2 pF at the pin; CLK rises at 1 us + k 2 us.
+* Loads: 100 fF on each phase, complement and chopper output (tens of switch gates),
+* 10 fF on CMPCLK (comparator clock).
+* Timeline: CHOP_EN low until 0.5 us (the flop starts from reset); 0 .. 10.5 us run (periods k = 0 .. 4); 10.5 .. 14.5 us CHOP_EN low;
+* 16.5 .. 20.5 us EN low; 20.5 .. 23 us run again.
+* A phase group is "on" while any of its phase or D phase is above 10 % of VDD or any of their
+* complements is below 90 % of VDD; it is "off" once all four are past those levels.
+* Figures (periods k = 1 .. 4):
+*   nonoverlap_ns  least time from one group off to the other group on, both orders
+*   p1d_lag_ns, p2d_lag_ns  least time from P1 (P2) falling to P1D (P2D) falling, at VDD/2
+*   chop_ok   1 if in each period CHOP crosses VDD/2 exactly once, inside the gap between
+*             the P2 group going off and the P1 group coming on, CHOPB is its complement at a
+*             logic level at mid P1 and mid P2, and CHOP_EN low holds CHOP = 0, CHOPB = 1
+*   en_ok     1 if EN low holds P1, P2, P1D, P2D, CMPCLK low and the complements high, and
+*             the phases run again after EN returns high
+*   iavg_ua   mean supply current over periods 1 .. 4 (8 us) at 500 kHz
+*   ioff_ua   mean supply current with EN low
+*   p1_duty   P1 high time (at VDD/2) over the 2 us period, mean of periods 1 .. 4
+* A figure is printed only when every measure behind it succeeded.
+
+vdut vdut 0 {vdd}
+xdut vdut 0 clk en chop_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb cmpclk bq_clkgen
+c1 p1 0 100f
+c2 p1b 0 100f
+c3 p2 0 100f
+c4 p2b 0 100f
+c5 p1d 0 100f
+c6 p1db 0 100f
+c7 p2d 0 100f
+c8 p2db 0 100f
+c9 chop 0 100f
+c10 chopb 0 100f
+c11 cmpclk 0 10f
+
+vclks clks 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
+rclk clks clk 50
+cclk clk 0 2p
+ven en 0 pwl(0 {vdd} 16.5u {vdd} 16.502u 0 20.5u 0 20.502u {vdd})
+vchen chop_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 10.5u {vdd} 10.502u 0 14.5u 0 14.502u {vdd})
+
+.tran 10n 23u
+* reltol 1e-4: at the default (1e-3) the time step stepped over the flop's clock edge in one
+* 0.8 ns step (tt, 105 C), both of its transmission gates conducted at once and CHOP stopped
+* toggling; a 0.05 ns max-step reference toggles, and so do reltol 1e-4 and trtol 1 (lag
+* 5.19 ns against the reference's 5.28 ns). Max step 10 ns between edges.
+.option reltol=1e-4
+.save v(vdut) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(chopb) v(cmpclk) i(vdut)
+
 .control
 run
-meas tran t1 when v(p1)=0.9 fall=1
-echo "p1_duty = 0.5"
+meas tran vsup find v(vdut) at=1u
+let vlo = 0.1 * vsup
+let vhi = 0.9 * vsup
+let vh = 0.5 * vsup
+set vlos = "$&vlo"
+set vhis = "$&vhi"
+set vhs = "$&vh"
+
+let nmeas = 0
+let nwant = 0
+let gapmin = 1
+let lag1 = 1
+let lag2 = 1
+let hsum = 0
+let nchop = 0
+let k = 1
+while k < 5
+  let tr = 1u + k * 2u
+  let ts = tr - 0.5u
+  let tf = tr + 1u
+  let tsf = tr + 0.5u
+  * --- rising CLK: P2 group off, then P1 group on -----------------------------------------
+  let a1 = -1
+  let a2 = -1
+  let a3 = -1
+  let a4 = -1
+  let b1 = -1
+  let b2 = -1
+  let b3 = -1
+  let b4 = -1
+  meas tran a1 when v(p2)=$vlos fall=1 td=$&ts
+  meas tran a2 when v(p2d)=$vlos fall=1 td=$&ts
+  meas tran a3 when v(p2b)=$vhis rise=1 td=$&ts
+  meas tran a4 when v(p2db)=$vhis rise=1 td=$&ts
+  meas tran b1 when v(p1)=$vlos rise=1 td=$&ts
+  meas tran b2 when v(p1d)=$vlos rise=1 td=$&ts
+  meas tran b3 when v(p1b)=$vhis fall=1 td=$&ts
+  meas tran b4 when v(p1db)=$vhis fall=1 td=$&ts
+  let nwant = nwant + 8
+  let nmeas = nmeas + (a1 gt ts) + (a2 gt ts) + (a3 gt ts) + (a4 gt ts)
+  let nmeas = nmeas + (b1 gt ts) + (b2 gt ts) + (b3 gt ts) + (b4 gt ts)
+  let off2 = a1
+  if a2 > off2
+    let off2 = a2
+  end
+  if a3 > off2
+    let off2 = a3
+  end
+  if a4 > off2
+    let off2 = a4
+  end
+  let on1 = b1
+  if b2 < on1
+    let on1 = b2
+  end
+  if b3 < on1
+    let on1 = b3
+  end
+  if b4 < on1
+    let on1 = b4
+  end
+  if on1 - off2 < gapmin
+    let gapmin = on1 - off2
+  end
+  * CHOP: first crossing after ts inside (off2, on1), second crossing not before tr + 1.5 us
+  let c1 = -1
+  let c2 = 1
+  let d1 = -1
+  let d2 = 1
+  meas tran c1 when v(chop)=$vhs cross=1 td=$&ts
+  meas tran c2 when v(chop)=$vhs cross=2 td=$&ts
+  meas tran d1 when v(chopb)=$vhs cross=1 td=$&ts
+  meas tran d2 when v(chopb)=$vhs cross=2 td=$&ts
+  let te = tr + 1.5u
+  let ck = (c1 gt off2) * (c1 lt on1) * (c2 gt te) * (d1 gt off2) * (d1 lt on1) * (d2 gt te)
+  * complement at a logic level, mid P1 and mid P2 of this period
+  let tm1 = tr + 0.5u
+  let tm2 = tr + 1.5u
+  meas tran h1 find v(chop) at=$&tm1
+  meas tran h1b find v(chopb) at=$&tm1
+  meas tran h2 find v(chop) at=$&tm2
+  meas tran h2b find v(chopb) at=$&tm2
+  let ck = ck * (((h1 gt vhi) * (h1b lt vlo)) + ((h1 lt vlo) * (h1b gt vhi)))
+  let ck = ck * (((h2 gt vhi) * (h2b lt vlo)) + ((h2 lt vlo) * (h2b gt vhi)))
+  let nchop = nchop + ck
+  * --- falling CLK: P1 group off, then P2 group on ----------------------------------------
+  let a1 = -1
+  let a2 = -1
+  let a3 = -1
+  let a4 = -1
+  let b1 = -1
+  let b2 = -1
+  let b3 = -1
+  let b4 = -1
+  meas tran a1 when v(p1)=$vlos fall=1 td=$&tsf
+  meas tran a2 when v(p1d)=$vlos fall=1 td=$&tsf
+  meas tran a3 when v(p1b)=$vhis rise=1 td=$&tsf
+  meas tran a4 when v(p1db)=$vhis rise=1 td=$&tsf
+  meas tran b1 when v(p2)=$vlos rise=1 td=$&tsf
+  meas tran b2 when v(p2d)=$vlos rise=1 td=$&tsf
+  meas tran b3 when v(p2b)=$vhis fall=1 td=$&tsf
+  meas tran b4 when v(p2db)=$vhis fall=1 td=$&tsf
+  let nwant = nwant + 8
+  let nmeas = nmeas + (a1 gt tsf) + (a2 gt tsf) + (a3 gt tsf) + (a4 gt tsf)
+  let nmeas = nmeas + (b1 gt tsf) + (b2 gt tsf) + (b3 gt tsf) + (b4 gt tsf)
+  let off1 = a1
+  if a2 > off1
+    let off1 = a2
+  end
+  if a3 > off1
+    let off1 = a3
+  end
+  if a4 > off1
+    let off1 = a4
+  end
+  let on2 = b1
+  if b2 < on2
+    let on2 = b2
+  end
+  if b3 < on2
+    let on2 = b3
+  end
+  if b4 < on2
+    let on2 = b4
+  end
+  if on2 - off1 < gapmin
+    let gapmin = on2 - off1
+  end
+  * --- lags and duty, at VDD/2 -----------------------------------------------------------
+  let e1 = -1
+  let e2 = -1
+  let e3 = -1
+  let e4 = -1
+  let e5 = -1
+  meas tran e1 when v(p1)=$vhs fall=1 td=$&tsf
+  meas tran e2 when v(p1d)=$vhs fall=1 td=$&tsf
+  meas tran e3 when v(p2)=$vhs fall=1 td=$&ts
+  meas tran e4 when v(p2d)=$vhs fall=1 td=$&ts
+  meas tran e5 when v(p1)=$vhs rise=1 td=$&ts
+  let nwant = nwant + 5
+  let nmeas = nmeas + (e1 gt tsf) + (e2 gt tsf) + (e3 gt ts) + (e4 gt ts) + (e5 gt ts)
+  if e2 - e1 < lag1
+    let lag1 = e2 - e1
+  end
+  if e4 - e3 < lag2
+    let lag2 = e4 - e3
+  end
+  let hsum = hsum + (e1 - e5)
+  let k = k + 1
+end
+if nmeas = nwant
+  let nonoverlap_ns = gapmin * 1e9
+  let p1d_lag_ns = lag1 * 1e9
+  let p2d_lag_ns = lag2 * 1e9
+  let p1_duty = hsum / 4 / 2u
+  echo "nonoverlap_ns = $&nonoverlap_ns"
+  echo "p1d_lag_ns = $&p1d_lag_ns"
+  echo "p2d_lag_ns = $&p2d_lag_ns"
+  echo "p1_duty = $&p1_duty"
+end
+
+* --- CHOP_EN low (10.5 .. 14.5 us): CHOP stays 0, CHOPB 1, while the phases run ----------
+let x1 = 1
+let x2 = -1
+let x3 = -1
+meas tran x1 max v(chop) from=10.7u to=14.5u
+meas tran x2 min v(chopb) from=10.7u to=14.5u
+meas tran x3 find v(p1) at=13.5u
+let hold = (x1 lt vlo) * (x2 gt vhi) * (x3 gt vhi)
+let chop_ok = 0
+if nchop = 4
+  if hold = 1
+    let chop_ok = 1
+  end
+end
+echo "chop_ok = $&chop_ok"
+
+* --- EN low (16.5 .. 20.5 us): every phase low, complements high, then running again ------
+let y1 = 1
+let y2 = 1
+let y3 = 1
+let y4 = 1
+let y5 = 1
+let z1 = -1
+let z2 = -1
+let z3 = -1
+let z4 = -1
+meas tran y1 max v(p1) from=16.7u to=20.5u
+meas tran y2 max v(p2) from=16.7u to=20.5u
+meas tran y3 max v(p1d) from=16.7u to=20.5u
+meas tran y4 max v(p2d) from=16.7u to=20.5u
+meas tran y5 max v(cmpclk) from=16.7u to=20.5u
+meas tran z1 min v(p1b) from=16.7u to=20.5u
+meas tran z2 min v(p2b) from=16.7u to=20.5u
+meas tran z3 min v(p1db) from=16.7u to=20.5u
+meas tran z4 min v(p2db) from=16.7u to=20.5u
+let r1 = -1
+let r2 = -1
+meas tran r1 find v(p1) at=21.5u
+meas tran r2 find v(p2) at=22.5u
+let en_ok = (y1 lt vlo) * (y2 lt vlo) * (y3 lt vlo) * (y4 lt vlo) * (y5 lt vlo)
+let en_ok = en_ok * (z1 gt vhi) * (z2 gt vhi) * (z3 gt vhi) * (z4 gt vhi) * (r1 gt vhi) * (r2 gt vhi)
+echo "en_ok = $&en_ok"
+
+* --- current -------------------------------------------------------------------------------
+let i1 = 1
+let i2 = 1
+meas tran i1 avg i(vdut) from=2u to=10u
+meas tran i2 avg i(vdut) from=17u to=20u
+if i1 < 0
+  let iavg_ua = -i1 * 1e6
+  echo "iavg_ua = $&iavg_ua"
+end
+if i2 < 0
+  let ioff_ua = -i2 * 1e6
+  echo "ioff_ua = $&ioff_ua"
+end
 .endc
 .end

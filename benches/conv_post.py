@@ -22,8 +22,9 @@ The conversion, as bq_sdm defines it:
 - count_error = |count - N vin / vref|;
 - x1_side_v, x2_side_v: the largest excursion of any integrator output from VCM over the
   conversion (design review R1, against 0.2 V a side).
-A figure is printed only when everything it needs was found; on any failure the script
-prints what failed and exits non-zero.
+A figure is printed only when everything it needs was found. Missing or malformed data
+(no file, wrong columns, no reset edge, too few decisions) ends the script non-zero; a bit
+off a logic level or an input that still moves leaves count_error out (the row fails).
 """
 import os
 import sys
@@ -128,11 +129,14 @@ def main():
     print(f"vin_mean_v = {vin_mean:.6f}")
     print(f"vref = {vref:.6f}")
     print(f"mu = {vin / vref:.6f}")
+    # a circuit that fails these prints its other figures but no count_error (the row
+    # then has no value and fails); the run itself is sound, so the exit code stays 0
     if bad:
-        fail(f"{bad} decisions were not at a logic level: no count_error")
-    if drift > 0.1:
-        fail(f"the input moved {drift:.3f} % over the conversion: the PTAT had not settled")
-    print(f"count_error = {abs(count - n * vin / vref):.4f}")
+        print(f"conv_post: {bad} decisions were not at a logic level: no count_error")
+    elif drift > 0.1:
+        print(f"conv_post: the input moved {drift:.3f} % over the conversion: the PTAT had not settled; no count_error")
+    else:
+        print(f"count_error = {abs(count - n * vin / vref):.4f}")
 
 
 if __name__ == "__main__":

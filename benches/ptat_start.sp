@@ -4,7 +4,8 @@ ptat_start: bq_ptat start-up and settling after a 10 us supply ramp
 * within 5 % of the forced-start operating point (an op seeded on the running state, below)
 * and the start-up has released (its current into the core under 1 nA); a core left in its
 * zero state, or a start-up that never lets go, prints no settle_us and misses the row.
-* startup_leak_na: current from the start-up device into the core's gate node at 300 us.
+* startup_leak_na: current from the start-up switches MSG and MSX into the core's gate node G at
+* 300 us (channel and source junction); pA and below is expected, so it is printed as it is.
 
 xdut vdd 0 o1 o2 o3 o4 bq_ptat
 * each output into an NMOS diode to VSS, as its consumer takes it (pin about 0.7 V)
@@ -17,20 +18,28 @@ xl2 l2 l2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xl3 l3 l3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
 xl4 l4 l4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
 
+* Gear integration: the trapezoidal rule rings in the branch current of the ammeters
+.option method=gear
+
 * transient: ramp from 0; the op below uses the DC value
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* seeds for the forced-start op only (the transient starts at VDD = 0, where the solution
-* is unique, so they do not steer the ramp)
-.nodeset v(xdut.g)=0.4 v(xdut.a)=0.68 v(xdut.b)=0.68 v(xdut.vbn)=0.73 v(xdut.x2)=0.6 v(xdut.d)=0.6 v(xdut.xs)=0
+* seeds for the forced-start op only: the transient starts from all nodes at 0 V (uic),
+* as a supply ramp does, so they do not steer it
+.nodeset v(xdut.g)={vdd-1.4} v(xdut.x2)={vdd-1.3} v(xdut.d)={vdd-1.3} v(xdut.a)=0.68 v(xdut.b)=0.68
++ v(xdut.e2)=0.63 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
 
 .control
-save i(vm1) @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 0.1u 300u 0 0.1u
+save i(vm1) @m.xdut.xmsg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmsg.msky130_fd_pr__nfet_01v8[ibs]
++ @m.xdut.xmsx.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmsx.msky130_fd_pr__nfet_01v8[ibs]
+tran 0.1u 300u 0 0.1u uic
 let iout = i(vm1)
 let n = length(iout)
 let ifin = iout[n-1]
-let isu_end = abs(@m.xdut.xms1.msky130_fd_pr__nfet_01v8[id][n-1])
+* start-up current into G: channel currents of the two start-up switches at G (MSG, MSX) plus
+* the junctions of their sources, which are at G
+let isu_end = abs(@m.xdut.xmsg.msky130_fd_pr__nfet_01v8[id][n-1]) + abs(@m.xdut.xmsg.msky130_fd_pr__nfet_01v8[ibs][n-1])
+let isu_end = isu_end + abs(@m.xdut.xmsx.msky130_fd_pr__nfet_01v8[id][n-1]) + abs(@m.xdut.xmsx.msky130_fd_pr__nfet_01v8[ibs][n-1])
 * last sample outside the 0.1 % band, searched from the end (bounded by the sample count)
 let k = n - 1
 let tlast = -1

@@ -3,8 +3,13 @@
 * integrator 1 and bipolar into integrator 2.
 *
 *   x1 += a1 (Vin - b Vref)              a1 = Cs1/Cf1 = Cr1/Cf1 = 200/800 = 0.25
-*   x2 += a2 x1 - b2 (2b - 1) Vref       a2 = Cs2/Cf2 = 100/200 = 0.5, b2 = Cr2/Cf2 = 25/200
+*   x2 += a2 x1 - (Cr2/Cf2) (2b - 1) Vref  a2 = Cs2/Cf2 = 100/200 = 0.5, Cr2/Cf2 = 25/200
 *   b   = (x2 > 0), decided on the rising edge of P1 (CMPCLK), used on P2
+* The architecture writes integrator 2's feedback as b2 (b - 1/2) Vref with b2 = 0.25 and
+* Cr2 = 50 fF; here Cr2 takes the whole +-Vref (a swap of VREFP and VREFN), so 25 fF gives
+* the same +-Vref/8 step: b2 (2b - 1) Vref / 2 with Cr2/Cf2 = 0.125. Swings of the ideal
+* loop with these steps (difference equations, mu 0.42 .. 0.80): x1 -0.19 .. +0.26 V,
+* x2 -0.14 .. +0.17 V differential.
 *
 * Phases: the sampling caps' top plates sit at VCM on P1 and on the summing nodes on P2
 * (switches on the early phases P1, P2); the bottom plates take the input on P1D and are
@@ -13,9 +18,13 @@
 * P2D; those of integrator 2 take +Vref (b = 1) or -Vref (b = 0) on P2D. A shorted pair of
 * bottom plates carries no common-mode charge, so the summing nodes keep the CM that the
 * loop reset set.
-* LOOP_RST (active high) ties the summing nodes to VCM and the OTA outputs to VCM (so
-* both feedback caps hold zero differential charge) and presets the comparator's SR latch
-* to b = 0 until the first P2 after it falls (design review R5). LOOP_RST must fall outside
+* LOOP_RST (active high) ties the summing nodes to VCM and shorts each OTA's outputs to
+* each other: the feedback caps hold no differential charge, the summing nodes start at
+* VCM (their CM is kept by charge from then on) and the outputs' CM stays the CMFB's
+* (VCMO = VCM). Two other resets failed (docs/failures.md): outputs tied to VCM let an OTA
+* pull the high-impedance divider to 0.1 V, and unity feedback left the CM at 0.57 V. It
+* also presets the comparator's SR latch to b = 0 until the first P2 after it falls
+* (design review R5). LOOP_RST must fall outside
 * P2. The first integration after it uses b = 0; the first decision worth counting is the
 * one on the P1 after that integration (x2 no longer 0).
 *
@@ -158,8 +167,7 @@ xs1i R1N VREFN REF1 REF1B VDD VSS bq_sdm_tg
 xs1j R1P R1N SH1 SH1B VDD VSS bq_sdm_tg
 xs1k S1P VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
 xs1l S1N VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
-xs1m X1P VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
-xs1n X1N VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
+xs1m X1P X1N LOOP_RST RSTB VDD VSS bq_sdm_tg
 xota1 VDD VSS S1P S1N X1P X1N IB1 VCM P1 P2 P1B P2B CHOP CHOPB bq_ota1
 
 * --- integrator 2: OTA2; Cs2 samples x1 on P1D, Cr2 takes +-Vref on P2D
@@ -183,8 +191,7 @@ xs2k R2N VREFP REF0 REF0B VDD VSS bq_sdm_tg
 xs2l R2P R2N P1D P1DB VDD VSS bq_sdm_tg
 xs2m S2P VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
 xs2n S2N VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
-xs2o X2P VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
-xs2p X2N VCM LOOP_RST RSTB VDD VSS bq_sdm_tg
+xs2o X2P X2N LOOP_RST RSTB VDD VSS bq_sdm_tg
 xota2 VDD VSS S2P S2N X2P X2N IB2 VCM P1 P2 P1B P2B bq_ota2
 
 * --- comparator preset: RSTX is set by LOOP_RST and cleared by the first P2 after it, so

@@ -41,8 +41,8 @@ def test_bit_off_logic_level_voids_count_error(tmp_path):
     f = tmp_path / "c.txt"
     conv_wave.write(f, mid_bit=100)
     rc, figs, out = run(f)
-    assert rc != 0
     assert figs["bad_bits"] == 1
+    assert "not at a logic level" in out
     assert "count_error" not in figs
 
 

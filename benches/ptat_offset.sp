@@ -1,0 +1,59 @@
+ptat_offset: bq_ptat loop offset as delta-VBE, from a straight-line fit over -40, 27 and 105 C
+* At each temperature (changed inside the run, so the sample's mismatch is kept):
+*   R1(T) = the core resistor's own value, voltage over current of its segment chain,
+*   x(T)  = IPTAT_DAC(T) * R1(T).
+* R1's TC drops out of x; the loop's offset and the output mirror's ratio error remain.
+* An ideal core gives x = (k/q) ln 8 * T; vos_uv = intercept of the least-squares line
+* x(T) = a + b T (T in kelvin), in uV. Each op must be the running state (start-up released,
+* XS below 0.2 V, and IPTAT_DAC above 0.3 uA), or no vos_uv is printed.
+
+xdut vdd 0 o1 o2 o3 o4 bq_ptat
+vsup vdd 0 {vdd}
+* outputs into NMOS diodes, as their consumers take them
+vm1 o1 l1 0
+xl1 l1 l1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xl4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
+.nodeset v(xdut.g)={vdd-1.4} v(xdut.x2)={vdd-1.3} v(xdut.d)={vdd-1.3} v(xdut.a)=0.68 v(xdut.b)=0.68
++ v(xdut.e2)=0.63 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
+
+* tight tolerances: x is about 50 mV and its intercept is read to a few uV
+.option reltol=1e-6 abstol=1e-16 vntol=1e-10
+
+.control
+let tc = vector(3)
+let xs = vector(3)
+let tc[0] = -40
+let tc[1] = 27
+let tc[2] = 105
+let nbad = 0
+let k = 0
+while k < 3
+  let tcv = tc[k]
+  option temp = $&tcv
+  op
+  let ir1 = @r.xdut.xr1a.rbody[i]
+  let r1 = (v(xdut.b) - v(xdut.e2)) / ir1
+  let xs[k] = i(vm1) * r1
+  if v(xdut.xs) > 0.2
+    let nbad = nbad + 1
+  end
+  if i(vm1) < 0.3e-6
+    let nbad = nbad + 1
+  end
+  let k = k + 1
+end
+let tkk = tc + 273.15
+let tm = mean(tkk)
+let xm = mean(xs)
+let sxy = mean((tkk - tm) * (xs - xm))
+let sxx = mean((tkk - tm) * (tkk - tm))
+let slope = sxy / sxx
+let icpt = xm - slope * tm
+let vos_uv = icpt * 1e6
+if nbad = 0
+  echo "vos_uv = $&vos_uv"
+end
+.endc
+.end

@@ -1,0 +1,142 @@
+* bq_ota2: second integrator's OTA. The folded cascode of bq_ota1 at half the current, with
+* its own switched-capacitor CMFB and no chopper (integrator 2's offset and 1/f noise reach the
+* input divided by integrator 1's gain: first-order shaped).
+*
+* Ports
+*   VDD VSS      supply (1.62 .. 1.98 V) and ground
+*   INP INN      inputs (integrator 2's summing nodes); input CM 0.70 .. 0.85 V at 1.62 V,
+*                0.80 V nominal (the same VCMI as bq_ota1)
+*   OUTP OUTN    outputs to the comparator, CM at VCMO, +-0.2 V a side
+*   IBIAS        bias: 0.5 uA at 27 C (PTAT) sourced INTO this pin, into the NMOS diode mnb
+*                (pin at about 0.55 .. 0.67 V); also the CMFB's reference VB
+*   VCMO         output CM reference (about 0.8 V)
+*   P1 P2 P1B P2B  clocks: Cs across output and CMC on P1, refreshed to VCMO - VB on P2
+* Current at 27 C: 3.25 uA from VDD including the 0.5 uA into IBIAS (budget 3.5 uA): core
+* 2 x 1.125 uA, bias branches 0.25 + 0.125 + 0.125 uA.
+*
+* Sizing: the same current densities as bq_ota1 (so the same gm/ID, VGS and VDS, from the same
+* table figures), at half the width: every mirror is built of equal unit devices, separate
+* instances. Where half the width would fall below the minimum (0.42 um), the length doubles
+* by two devices in series. The input pair follows bq_ota1's choice (NMOS, from the ss_cold
+* table).
+
+.subckt bq_ota2 VDD VSS INP INN OUTP OUTN IBIAS VCMO P1 P2 P1B P2B
+
+* ---- input pair: two units a side
+* gm/ID 20 at L 0.5, VDS 1.0 (nfet_01v8 tt table): 0.75 uA/um -> W 0.5 um a unit for 0.34 uA;
+* gm1 about 14 uS a side at 27 C.
+xm1a1 FA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1a2 FA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1b1 FB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1b2 FB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- NMOS unit (W 0.5, L 2): gm/ID 19 at L 2, VDS 0.2 (nfet_01v8 tt table): 0.35 uA/um ->
+* 0.125 uA a unit, weak inversion. Tail: 12 units (1.5 uA nominal).
+xm0_0 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_5 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_6 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_7 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_8 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_9 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_10 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0_11 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- PMOS sources: 9 PMOS units a side (1.125 uA)
+* PMOS unit (W 0.75, L 4): gm/ID 12 at L 4, VDS 0.3 (pfet_01v8 tt table): 0.17 uA/um ->
+* W 0.74 um for 0.125 uA.
+xm3a_0 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_1 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_2 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_3 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_4 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_5 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_6 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_7 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a_8 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_0 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_1 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_2 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_3 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_4 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_5 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_6 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_7 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3b_8 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+
+* ---- PMOS cascodes, 0.375 uA: gm/ID 15 at L 1, VDS 0.6 (pfet_01v8 tt table): 0.275 uA/um
+* -> W 1.36, so 1.5 um.
+xm5a OUTN VBP2 FA VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm5b OUTP VBP2 FB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ---- NMOS cascodes, 0.375 uA: gm/ID 17 at L 1, VDS 0.5 (nfet_01v8 tt table): 1.05 uA/um
+* -> W 0.36; 0.5 um (above the minimum), gm/ID near 19.
+xm7a OUTN VBN2 DA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm7b OUTP VBN2 DB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- NMOS sinks on CMC: 3 NMOS units a side (0.375 uA), the unit of the IBIAS diode
+xm9a_0 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9a_1 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9a_2 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9b_0 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9b_1 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9b_2 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- bias
+* IBIAS diode: 4 NMOS units (0.5 uA)
+xmnb_0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb_2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb_3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PMOS diode VBP: 2 NMOS units pull 0.25 uA from 2 PMOS units (ratio 9 : 2)
+xmnp_0 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnp_1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpb_0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xmpb_1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+* PMOS cascode gate VBP2: 1 NMOS unit (0.125 uA) through bq_ota1's long PMOS diode at half
+* the W/L, two W 0.42, L 16 in series (VSG 1.40 V: ID/W 0.36 uA/um at L 12, 0.22 at L 20,
+* pfet_01v8 tt table, VDS 1.0).
+xmnc VBP2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpc1 PC VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpc2 VBP2 VBP2 PC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* NMOS cascode gate VBN2: 1 PMOS unit (0.125 uA) into four W 0.5, L 20 NMOS in series (bq_ota1's
+* diode at half the W/L; VGS 0.90 V: ID/W 0.84 uA/um at L 20, nfet_01v8 tt table, VDS 0.9).
+xmpn VBN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xmncd1 VBN2 VBN2 NC1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmncd2 NC1 VBN2 NC2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmncd3 NC2 VBN2 NC3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmncd4 NC3 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- switched-capacitor CMFB
+* Unit cap_mim_m3_1 2.35 x 2.35 um: 2 fF/um2 x (2.35 + 0.15 um, the kit's dw)^2 = 12.5 fF.
+* Cc = 2 units a side (25 fF), with the sinks' gates passing about 0.6 of the output CM to
+* CMC; Cs = 1 unit a side.
+xcca1 OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+xcca2 OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+xccb1 OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+xccb2 OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+xcsa QTA QBA sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+xcsb QTB QBB sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+* CMFB switches: minimum transmission gates (W 0.42, L 0.15), as in bq_ota1. P1: Cs across
+* output and CMC; P2: Cs between VCMO and VB = IBIAS.
+xs1tan QTA P1 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1tap QTA P1B OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1ban QBA P1 CMC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1bap QBA P1B CMC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1tbn QTB P1 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1tbp QTB P1B OUTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1bbn QBB P1 CMC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1bbp QBB P1B CMC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2tan QTA P2 VCMO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2tap QTA P2B VCMO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2ban QBA P2 IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2bap QBA P2B IBIAS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2tbn QTB P2 VCMO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2tbp QTB P2B VCMO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2bbn QBB P2 IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2bbp QBB P2B IBIAS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends bq_ota2
