@@ -11,22 +11,26 @@
 *   CMPCLK    comparator clock, high during P1 (bq_cmp fires on its rising edge)
 *
 * Timing. One delay line of clkdlybuf4s50_1 cells carries CK (CLK gated by EN) to three taps:
-*   ckd1 = CK delayed by 16 cells (T1), ckd2 by 32 cells, ckd by 80 cells (T).
+*   ckd1 = CK delayed by 5 cells (T1), ckd2 by 15 cells, ckd by 33 cells (T).
 *   P1  = CK  . ckd  . EN . P2DB      rises T after CK rises,  falls as CK falls
 *   P1D = ckd1. ckd  . EN . P2DB      rises with P1,           falls T1 after CK falls
 *   P2  = !CK . !ckd . EN . P1DB      rises T after CK falls,  falls as CK rises
 *   P2D = !ckd1 . !ckd . EN . P1DB    rises with P2,           falls T1 after CK rises
 * so the D phases lag by T1 and the gap between a D phase falling and the other phase rising
-* is T - T1 (64 cells). The P1DB / P2DB terms take the buffered, loaded outputs back into
+* is T - T1 (28 cells). The P1DB / P2DB terms take the buffered, loaded outputs back into
 * the other phase's gate: a phase cannot rise while the other D phase is still high, whatever
-* the load. The divide-by-2 flop is clocked at ckd2, 16 cells after P2D falls and 48 cells
+* the load. The divide-by-2 flop is clocked at ckd2, 10 cells after P2D falls and 18 cells
 * before P1 rises, so CHOP changes while neither phase is high.
 * Cell counts from sizing/tables/delays_clkgen.csv (sizing/delays.py): clkdlybuf4s50_1 is
 * the cell of least current per ns of delay among the kit's delay cells (about 45 nA per ns
 * at 500 kHz, tt); its fastest edge is the falling one at ff_hot -40 C (about 0.22 ns a
-* cell), which sets the least gap: 64 cells, about 14 ns there, about 22 ns at tt.
-*   lag: 16 cells, about 3.5 ns at the fastest point, enough for the top-plate switch to
+* cell), which sets the least gap: 28 cells, 5.3 ns there (row clk_nonoverlap: 5 ns; 26
+* cells gave 4.96 ns at ff_hot, -40 C), about 9 ns at tt.
+*   lag: 5 cells, about 1.1 ns at the fastest point, enough for the top-plate switch to
 *   open (its gate edge is under 1 ns into 100 fF from an inv_2).
+* The line was 80 cells long in the first cut (14 ns of gap at the fastest point): every
+* edge runs through the line, and a whole-circuit conversion took over an hour to simulate
+* (docs/failures.md); 33 cells keep the row's 5 ns.
 * dlygate4sd3_1 was not used: at ss, -40 C its model draws about 18 nA a cell at rest.
 * Drivers: each phase drives about 100 fF of switch gates: inv_2 (one stage after the gate)
 * for the phase, buf_2 (two stages) for its complement, about 0.1 ns of skew between them.
@@ -40,24 +44,13 @@
 xin  CLK EN VSS VSS VDD VDD ckb sky130_fd_sc_hd__nand2_1
 xck  ckb VSS VSS VDD VDD ck sky130_fd_sc_hd__clkinv_1
 
-* delay line: lag section (T1)
+* delay line: lag section (T1, 5 cells)
 xda1 ck VSS VSS VDD VDD a1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xda2 a1 VSS VSS VDD VDD a2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xda3 a2 VSS VSS VDD VDD a3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xda4 a3 VSS VSS VDD VDD a4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda5 a4 VSS VSS VDD VDD a5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda6 a5 VSS VSS VDD VDD a6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda7 a6 VSS VSS VDD VDD a7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda8 a7 VSS VSS VDD VDD a8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda9 a8 VSS VSS VDD VDD a9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda10 a9 VSS VSS VDD VDD a10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda11 a10 VSS VSS VDD VDD a11 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda12 a11 VSS VSS VDD VDD a12 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda13 a12 VSS VSS VDD VDD a13 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda14 a13 VSS VSS VDD VDD a14 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda15 a14 VSS VSS VDD VDD a15 sky130_fd_sc_hd__clkdlybuf4s50_1
-xda16 a15 VSS VSS VDD VDD ckd1 sky130_fd_sc_hd__clkdlybuf4s50_1
-* gap section up to the flop tap
+xda5 a4 VSS VSS VDD VDD ckd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+* gap section up to the flop tap (10 cells)
 xdb1 ckd1 VSS VSS VDD VDD b1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdb2 b1 VSS VSS VDD VDD b2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdb3 b2 VSS VSS VDD VDD b3 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -67,14 +60,8 @@ xdb6 b5 VSS VSS VDD VDD b6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdb7 b6 VSS VSS VDD VDD b7 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdb8 b7 VSS VSS VDD VDD b8 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdb9 b8 VSS VSS VDD VDD b9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb10 b9 VSS VSS VDD VDD b10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb11 b10 VSS VSS VDD VDD b11 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb12 b11 VSS VSS VDD VDD b12 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb13 b12 VSS VSS VDD VDD b13 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb14 b13 VSS VSS VDD VDD b14 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb15 b14 VSS VSS VDD VDD b15 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdb16 b15 VSS VSS VDD VDD ckd2 sky130_fd_sc_hd__clkdlybuf4s50_1
-* rest of the gap
+xdb10 b9 VSS VSS VDD VDD ckd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+* rest of the gap (18 cells)
 xdc1 ckd2 VSS VSS VDD VDD c1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdc2 c1 VSS VSS VDD VDD c2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdc3 c2 VSS VSS VDD VDD c3 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -92,37 +79,7 @@ xdc14 c13 VSS VSS VDD VDD c14 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdc15 c14 VSS VSS VDD VDD c15 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdc16 c15 VSS VSS VDD VDD c16 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdc17 c16 VSS VSS VDD VDD c17 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc18 c17 VSS VSS VDD VDD c18 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc19 c18 VSS VSS VDD VDD c19 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc20 c19 VSS VSS VDD VDD c20 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc21 c20 VSS VSS VDD VDD c21 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc22 c21 VSS VSS VDD VDD c22 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc23 c22 VSS VSS VDD VDD c23 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc24 c23 VSS VSS VDD VDD c24 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc25 c24 VSS VSS VDD VDD c25 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc26 c25 VSS VSS VDD VDD c26 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc27 c26 VSS VSS VDD VDD c27 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc28 c27 VSS VSS VDD VDD c28 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc29 c28 VSS VSS VDD VDD c29 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc30 c29 VSS VSS VDD VDD c30 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc31 c30 VSS VSS VDD VDD c31 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc32 c31 VSS VSS VDD VDD c32 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc33 c32 VSS VSS VDD VDD c33 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc34 c33 VSS VSS VDD VDD c34 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc35 c34 VSS VSS VDD VDD c35 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc36 c35 VSS VSS VDD VDD c36 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc37 c36 VSS VSS VDD VDD c37 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc38 c37 VSS VSS VDD VDD c38 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc39 c38 VSS VSS VDD VDD c39 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc40 c39 VSS VSS VDD VDD c40 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc41 c40 VSS VSS VDD VDD c41 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc42 c41 VSS VSS VDD VDD c42 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc43 c42 VSS VSS VDD VDD c43 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc44 c43 VSS VSS VDD VDD c44 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc45 c44 VSS VSS VDD VDD c45 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc46 c45 VSS VSS VDD VDD c46 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc47 c46 VSS VSS VDD VDD c47 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdc48 c47 VSS VSS VDD VDD ckd sky130_fd_sc_hd__clkdlybuf4s50_1
+xdc18 c17 VSS VSS VDD VDD ckd sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * inverted taps for the P2 side
 xickd1 ckd1 VSS VSS VDD VDD ckd1b sky130_fd_sc_hd__clkinv_1

@@ -14,8 +14,12 @@
 * and VGS 0.8 V the gm/ID tables (nfet_01v8, VDS 0.5 V) give gm/ID 9.9 (tt), 14.3 (ss_cold),
 * 7.5 (ff_hot); at the lowest CM (VGS 0.7 V, ss_cold) gm/ID 22.8 and 0.85 uA/um, still
 * 1.7 uA a side at W 2 um, which discharges the 1.62 V precharge of a few fF in a few ns.
-* The regeneration devices are minimum length: the delay budget (300 ns, row cmp_delay) is
-* loose and their size only sets switched charge (current budget 0.5 uA at 500 kHz).
+* The NMOS regeneration devices are minimum length: the delay budget (300 ns, row cmp_delay)
+* is loose and their size only sets switched charge (current budget 0.5 uA at 500 kHz).
+* Every PMOS is L 0.25 um: each sits off at full VDS for half of every clock, and the tables
+* give 19.7 nA/um at L 0.15 against 0.004 nA/um at L 0.25 (pfet_01v8 ff_hot, VDS 1.0 V,
+* VGS 0.05 V); at L 0.15 the cell drew 0.42 uA at ff_hot, 105 C, almost all of it leakage
+* (0.05 uA at L 0.25). At L 0.25 the pfet still gives 49.5 uA/um at |VGS| 1.6 V (tt).
 * Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
 .subckt bq_cmp VDD VSS INP INN CLK RST Q QB
@@ -31,7 +35,8 @@ XM2  din  INN  tail VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * cross-coupled NMOS: minimum length for regeneration speed, W 1 um
 XM3  xo   yo   dip  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4  yo   xo   din  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cross-coupled PMOS: W 1 um, restores the losing output to VDD
+* cross-coupled PMOS: W 1 um (about 50 uA at |VGS| 1.6 V, pfet L 0.25 tt table), restores
+* the losing output to VDD
 XM5  xo   yo   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6  yo   xo   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * precharge switches (CLK low): minimum W, the 1 us reset half-period is long
@@ -45,8 +50,8 @@ XM10 din  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 p
 * driven straight from xo, yo loads them by an amount that depends on Q, QB (its series
 * node floats on one side only), which gave a memory of over 1 mV (docs/failures.md). Both
 * first inverters sit at the same state (output low) at every rising edge of CLK.
-* Minimum NMOS, PMOS W 0.84 (twice: pfet about 1/3.7 of nfet current per um at |VGS| 1.6 V,
-* L 0.15, tables; the edges need only be a few ns).
+* Minimum NMOS (326 uA/um, nfet L 0.15 tt), PMOS W 0.84 (49.5 uA/um, pfet L 0.25 tt, at
+* |VGS| 1.6 V): edges under a ns into the latch gates; they need only be a few ns.
 XM21 sx   xo   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM22 sx   xo   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM23 sy   yo   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,8 +65,8 @@ XM28 yb   sy   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 p
 * xb (= xo) falls when INP > INN: set (Q = 1); yb (= yo) falls when INP < INN: reset (Q = 0).
 * Q  = NOT((xb AND QB) OR RST)  (AOI21: RST overrides)
 * QB = NOT(yb AND Q)            (NAND2; Q = 0 under RST makes QB = 1)
-* Sizes: NMOS W 0.84 in series, PMOS W 0.84 (pfet about 1/3.7 of nfet current per um at
-* VGS 1.6 V L 0.15, tables): edges of a few ns into tens of fF, far inside the budget.
+* Sizes: NMOS W 0.84 in series (326 uA/um at VGS 1.6 V, nfet L 0.15 tt), PMOS W 0.84
+* (49.5 uA/um, pfet L 0.25 tt): edges of a few ns into tens of fF, far inside the budget.
 * AOI21 for Q
 XM11 Q    xb   n11  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM12 n11  QB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
