@@ -127,6 +127,10 @@ while k < 5
   * complement at a logic level, mid P1 and mid P2 of this period
   let tm1 = tr + 0.5u
   let tm2 = tr + 1.5u
+  let h1 = -1
+  let h1b = -1
+  let h2 = -1
+  let h2b = -1
   meas tran h1 find v(chop) at=$&tm1
   meas tran h1b find v(chopb) at=$&tm1
   meas tran h2 find v(chop) at=$&tm2
@@ -262,7 +266,8 @@ if i1 < 0
   let iavg_ua = -i1 * 1e6
   echo "iavg_ua = $&iavg_ua"
 end
-if i2 < 0
+* with EN low only leakage flows (sub-nA at 27 C), and its mean can come out of either sign
+if i2 lt 0.5
   let ioff_ua = -i2 * 1e6
   echo "ioff_ua = $&ioff_ua"
 end

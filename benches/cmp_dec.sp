@@ -5,13 +5,15 @@ cmp_dec: bq_cmp decisions, delay, preset and current at 500 kHz
 * Decisions k = 0 .. 13 (differential input, CM):
 *   CM 0.8 V: +100m -1m +1m -100m +1m -1m +400m -400m
 *   CM 0.7 V: +1m -1m        CM 0.9 V: +1m -1m
-*   k = 12: +100m at CM 0.8 V (Q = 1), k = 13: 0 V with RST high from 26.2 us to 27.8 us.
+*   k = 12: +100m at CM 0.8 V (Q = 1); RST high from 26.2 us to 29.8 us through k = 13 (0 V)
+*   and k = 14 (+100m, where the StrongARM says 1).
 * Every 1 mV decision flips the bit, so each gives a delay. Figures:
 *   decide_ok  1 only if decisions 0 .. 12 are right and Q, QB lie within 10 % of a rail at
 *              0.5 us after each rising edge, else 0
 *   delay_ns   worst time from CLK rising to the later of Q, QB crossing VDD/2, over the
 *              1 mV decisions (printed only if every one of them crossed)
-*   rst_ok     1 if RST holds Q = 0, QB = 1 (at a logic level) with zero input, after Q = 1
+*   rst_ok     1 if RST holds Q = 0, QB = 1 (at a logic level) after Q = 1, with zero input and
+*              with +100 mV
 *   iavg_ua    mean current of the comparator's supply over decisions 0 .. 5 (12 us)
 *   kick_dm_mv, kick_cm_mv  peak disturbance of the input (differential, common mode)
 *              during the +1 mV decision k = 2, against the source's own value
@@ -26,7 +28,7 @@ cqb qb 0 10f
 * clock: 2 ns edges, high 1 us - 2 ns
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
 * preset: only around decision 13
-vrst rst 0 pwl(0 0 26.2u 0 26.202u {vdd} 27.8u {vdd} 27.802u 0)
+vrst rst 0 pwl(0 0 26.2u 0 26.202u {vdd} 29.8u {vdd} 29.802u 0)
 
 * input sources (ideal) and the 100 kohm / 200 fF source a side
 bsp srcp 0 v = v(vcm) + 0.5*v(vdm)
@@ -49,10 +51,11 @@ vdm vdm 0 pwl(0 0.1
 + 20.5u -0.001 20.502u 0.001
 + 22.5u 0.001 22.502u -0.001
 + 24.5u -0.001 24.502u 0.1
-+ 26.5u 0.1 26.502u 0)
++ 26.5u 0.1 26.502u 0
++ 28.5u 0 28.502u 0.1)
 vcm vcm 0 pwl(0 0.8 16.5u 0.8 16.502u 0.7 20.5u 0.7 20.502u 0.9 24.5u 0.9 24.502u 0.8)
 
-.tran 1n 28u
+.tran 1n 30u
 * a 1 mV decision starts regeneration from a few mV on the latch nodes: the default
 * reltol (1e-3, about 1.8 mV on a 1.8 V node) lets time-step error decide it (results moved
 * with the step size); at 1e-5 the decisions and delays no longer move with the step
@@ -132,11 +135,15 @@ if ndelay = nsmall
   end
 end
 
-* preset: decision 12 left Q = 1; RST high through decision 13 at zero input
+* preset: decision 12 left Q = 1; RST high through decisions 13 (0 V) and 14 (+100 mV)
 let vq12 = -1
 let vq = -1
 let vqb = -1
+let vq14 = -1
+let vqb14 = -1
 meas tran vq12 find v(q) at=25.5u
+meas tran vq14 find v(q) at=29.5u
+meas tran vqb14 find v(qb) at=29.5u
 meas tran vq find v(q) at=27.5u
 meas tran vqb find v(qb) at=27.5u
 let rok = 0
@@ -144,7 +151,7 @@ if vq12 > vhi
   if vq > -0.5
     if vq < vlo
       if vqb > vhi
-        let rok = 1
+        let rok = (vq14 gt -0.5) * (vq14 lt vlo) * (vqb14 gt vhi)
       end
     end
   end
@@ -162,19 +169,27 @@ end
 * kickback during decision 2 (+1 mV, CM 0.8 V): edge at 5 us, window 4.9 us .. 6.45 us
 let kdm = (v(inp) - v(inn)) - (v(srcp) - v(srcn))
 let kcm = 0.5 * (v(inp) + v(inn)) - 0.5 * (v(srcp) + v(srcn))
+let kdmax = 1
+let kdmin = -1
+let kcmax = 1
+let kcmin = -1
 meas tran kdmax max kdm from=4.9u to=6.45u
 meas tran kdmin min kdm from=4.9u to=6.45u
 meas tran kcmax max kcm from=4.9u to=6.45u
 meas tran kcmin min kcm from=4.9u to=6.45u
-let kick_dm_mv = 1e3 * abs(kdmax)
-if abs(kdmin) > abs(kdmax)
-  let kick_dm_mv = 1e3 * abs(kdmin)
+* a failed measure leaves its +-1 V start value: print only what was measured
+let kmeas = (abs(kdmax) lt 0.5) * (abs(kdmin) lt 0.5) * (abs(kcmax) lt 0.5) * (abs(kcmin) lt 0.5)
+if kmeas = 1
+  let kick_dm_mv = 1e3 * abs(kdmax)
+  if abs(kdmin) > abs(kdmax)
+    let kick_dm_mv = 1e3 * abs(kdmin)
+  end
+  let kick_cm_mv = 1e3 * abs(kcmax)
+  if abs(kcmin) > abs(kcmax)
+    let kick_cm_mv = 1e3 * abs(kcmin)
+  end
+  echo "kick_dm_mv = $&kick_dm_mv"
+  echo "kick_cm_mv = $&kick_cm_mv"
 end
-let kick_cm_mv = 1e3 * abs(kcmax)
-if abs(kcmin) > abs(kcmax)
-  let kick_cm_mv = 1e3 * abs(kcmin)
-end
-echo "kick_dm_mv = $&kick_dm_mv"
-echo "kick_cm_mv = $&kick_cm_mv"
 .endc
 .end

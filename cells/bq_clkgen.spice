@@ -25,9 +25,14 @@
 * the cell of least current per ns of delay among the kit's delay cells (about 45 nA per ns
 * at 500 kHz, tt); its fastest edge is the falling one at ff_hot -40 C (about 0.22 ns a
 * cell), which sets the least gap: 28 cells, 5.3 ns there (row clk_nonoverlap: 5 ns; 26
-* cells gave 4.96 ns at ff_hot, -40 C), about 9 ns at tt.
-*   lag: 5 cells, about 1.1 ns at the fastest point, enough for the top-plate switch to
-*   open (its gate edge is under 1 ns into 100 fF from an inv_2).
+* cells gave 4.96 ns at ff_hot, -40 C), about 9 ns at tt. Table figures for these 33
+* cells (gap_p1off_p2on_ns, the smaller of the two gaps, on falling line edges): 5.42 ns
+* at ff_hot -40 C, 8.03 ns at tt 27 C, 12.4 .. 13.0 ns at ss_cold; the bench gives 5.40,
+* 8.00 and 12.4 .. 13.0 ns. The gap after P2 (rising line edges) is about 1.2 ns longer.
+*   lag: 5 cells, about 1.1 ns at the fastest point (p1d_lag_ns 1.10, ff_hot -40 C), enough
+*   for the top-plate switch to open (its gate edge is under 1 ns into 100 fF from an inv_2).
+* CHOP changes 4.6 ns (ff_hot -40 C) .. 11.3 ns (ss_cold -40 C) before P1 rises
+* (chop_to_p1_ns); the generator draws 1.44 uA at tt (clkgen_ua; bench iavg_ua 1.45).
 * The line was 80 cells long in the first cut (14 ns of gap at the fastest point): every
 * edge runs through the line, and a whole-circuit conversion took over an hour to simulate
 * (docs/failures.md); 33 cells keep the row's 5 ns.

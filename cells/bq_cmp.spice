@@ -20,7 +20,12 @@
 * give 19.7 nA/um at L 0.15 against 0.004 nA/um at L 0.25 (pfet_01v8 ff_hot, VDS 1.0 V,
 * VGS 0.05 V); at L 0.15 the cell drew 0.42 uA at ff_hot, 105 C, almost all of it leakage
 * (0.05 uA at L 0.25). At L 0.25 the pfet still gives 49.5 uA/um at |VGS| 1.6 V (tt).
-* Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py).
+* Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py, ideal source,
+* CM 0.8 V): CLK to the later of Q, QB at 1 uV is 9.2 ns at ss_cold -40 C (the slowest
+* point; regeneration time constant 0.67 ns there), 3.2 ns at tt; every decision from 1 uV
+* up is right. Against the 950 ns before P2 that leaves a margin of two orders, so the
+* tail and regeneration devices are not sized for speed. Through the bench's 100 kohm and
+* 200 fF source the 1 mV delay is 11.4 ns at ss_cold -40 C (benches/cmp_dec.sp).
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
 .subckt bq_cmp VDD VSS INP INN CLK RST Q QB
 

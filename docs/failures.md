@@ -55,3 +55,62 @@ through the line, and 30 us of conv256 took 3.2 min against 5 s with ideal phase
 A 256-clock conversion would have taken about an hour.
 Fix: see the clock generator's entry below; mod_offset and sdm_swing drive the phases
 from the bench with the clock generator's timing, as neither depends on more than the edges.
+Fix (clock generator): the line was cut to 33 cells (28 cells of gap, 5.4 ns at ff_hot,
+-40 C against the 5 ns of row clk_nonoverlap; 26 cells gave 4.96 ns there).
+
+## PTAT generator (bq_ptat)
+- Regenerative gate node: the second stage's sink was biased from G, a positive local loop;
+  the loop latched and relaxation-oscillated. Fix: the amplifier's bias comes from a
+  VDD-referenced leg.
+- A folded-cascode loop amplifier latched: its tail and PMOS sources had 20 % margin and
+  the input pair took all the fold current. Fix: a two-stage amplifier instead.
+- Start-up held off during the ramp: its sense node floated to about 0.48 V by coupling.
+  Fix: a weak fixed pull-up on that node and a stronger sense device.
+- A slow bias leg (L 20 um mirrors, 10 us to charge) let G run free after release. Fix:
+  L 4 um mirrors.
+- Overshoot and slow recovery after the ramp: the amplifier's internal nodes were pumped far
+  from balance. Fix: the start-up ties them to G, so the amplifier starts balanced; the
+  amplifier's pull-down on G is enabled only after release.
+- The start-up could rest half-on at its own release threshold (a DC state that the
+  operating point found in one mismatch sample). Fix: hysteresis and a lower threshold.
+- The first start-up fault patch did not fail ptat_settle: the amplifier's pull-down on G
+  started the core anyway. Fix: that pull-down is gated by the start-up; the patch ties all
+  four start-up switch gates to VSS.
+- Bench traps: the trapezoidal rule rang in the ammeter current and gave a false settling
+  (Gear in ptat_start); an operating point at VDD = 0 with nodesets failed (a `uic`
+  transient instead); the default reltol of 1e-3 gave ±54 uV on the offset fit (1e-6 in the
+  offset benches).
+- Kit trap: nfet_01v8 W 0.42 L 20 gives NaN (ss_cold, -40 C); W >= 0.5 is used.
+
+## DAC and single-to-differential stage (bq_dac, bq_s2d)
+- The M-2M ladder lost about 1.2 % a level (series-parallel equivalence is not exact in the
+  model), so the carry DNL was +0.67 LSB. Fix: correction stacks in parallel with the first
+  four series elements, tuned at tt; the DNL shifts at the other corners (dac_gain misses
+  at ss_cold and ff_hot: signoff/pending).
+- The S2D's NMOS sink sat in its knee at VINN 0.47 V (105 C) with gm/ID 5: -0.9 % drift.
+  Fix: NMOS at gm/ID 6 .. 7 and a longer PMOS stack; the systematic intercept fell from
+  636 to 235 uV.
+- The architecture's S2D input, a PMOS diode at about VDD - 0.7 V, cannot work here:
+  pfet_01v8 needs |VGS| 1.43 V at gm/ID 5 (tt) and 1.54 V at ss_cold, which leaves the
+  diode 0.08 V. Fix: the input is a PMOS mirror whose gate an NMOS follower drives.
+
+## OTAs (bq_ota1, bq_ota2)
+- Mirror ratio lost to the model's W binning: a W 8 source mirrored from a W 1.78 diode gave
+  1.34 uA instead of 2.1 uA and starved the folding node. Fix: every mirror of equal unit
+  devices, each its own instance.
+- nfet_01v8 W 0.42, L 20 stops at ss ("Pclm is not positive"). Fix: W 0.5.
+- The loop bench's operating point fell on a false branch (CMFB node at -0.72 V). Fix:
+  .nodeset on IBIAS and the CMFB node, more gmin steps.
+- ngspice's `if $x eq word` does not compare strings: every case ran the same state. Fix:
+  numeric loop variables.
+- A gain-10 servo at +-0.2 V a side did not converge and gave 164 dB. Fix: the outputs held
+  through 1e15 H and the source currents nulled by input and CM servos.
+- DC gain read as Vod/Vid in the injection run carried the injected voltage. Fix:
+  gain = T / beta.
+- DM margin 43.6 deg at VCMI 0.9 V, ss, -40 C: the input chopper's transmission gates are
+  between both thresholds (460 kohm). Fix: VCMI <= 0.85 V at 1.62 V as the interface's
+  limit (bq_sdm's VCM is 0.45 VDD: 0.73 V there).
+- CMFB switch charge injection put the output CM 18 .. 24 mV high. Fix: W 0.42 switches
+  (+9 .. 14 mV).
+- A 3.55 um MIM unit is 27.4 fF, not 25 fF (the kit adds 0.15 um to each side). Fix: side
+  = sqrt(C / 2 fF/um2) - 0.15 um = 3.385 um.

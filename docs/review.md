@@ -19,3 +19,16 @@ README's table of results and in signoff/pending where not met.
 | R7 | weak-inversion mirror ratio drift as an untrimmable offset | signal-chain mirrors in strong inversion (cells' comments); ptat_offset and s2d_offset fit the output over -40, 27 and 105 C per seed and report the additive part (20 samples) | built (reported rows); rows 5 and 6 on the model are not built |
 | R8 | row 5 not closing: rounding, reading error, carry DNL | dac_dnl: carry DNL at 31 → 32 over 20 mismatch samples, project row `dac_carry_dnl` (≤ 0.18 LSB at 3 sigma) | DAC part built; the trim procedure and its pytest cases are not built |
 | R9 | the product's conversion control in no gating run | bq_ctrl's bench and conv256 through d_cosim | not built (signoff/pending: bq_ctrl, d_cosim) |
+
+## Second review of the plan
+
+Four cases found by reading the plan and the specification (nothing was simulated then).
+Each that held for the plan is entered here, briefly, with the run that shows it and its
+guard.
+
+| case | what held | shortest run | guard | state |
+|---|---|---|---|---|
+| 1 | A part is trimmed at one supply and used from 1.62 to 1.98 V: the chain's mirrors see their output VDS move with VDD, a gain error that a single-supply model_trim cannot see and the error budget had no line for. | chain_supply: operating points of bq_ptat + bq_dac + bq_s2d at 1.62, 1.8 and 1.98 V at each corner and temperature | project row `chain_supply` (≤ 0.09 %, the budget's 0.35 K at 105 C); model_trim's supply loop is written into its pending entry | built; see the results table |
+| 2 | OTA1's margin can differ between the P2 network (Cs1 and Cr1 on, beta 0.63) and the P1 network (beta 0.91 .. 0.94, lighter load). | ota1_loop measures both networks in both chopper states and prints the least margin | rows ota1_pm_dm, ota1_pm_cm | handled: the least margin is the P1 network's, above 50 deg at every corner and temperature run |
+| 3 | The settling wait before counting has no length; the first reading after power-up can start before the PTAT has settled. The runs here show a longer wait than the case expected: the OTAs' switched-capacitor CMFB takes some 20 clocks from the operating point too (docs/failures.md). | conv256 checks that its input did not move over the conversion and leaves count_error out when it did; sdm_swing and conv256 release LOOP_RST after 40 and 50 clocks | bq_ctrl's wait (at least 32 clocks after START) and its START-during-ramp run are written into bq_ctrl's pending entry | not built yet (listed) |
+| 4 | DONE is undefined between conversions, so a trim read can take a stale COUNT. | none yet (no control logic) | bq_ctrl's pending entry: DONE a level that clears when START is accepted and rises when COUNT is valid, BUSY a pin, the host holding START until DONE is low | not built yet (listed) |
