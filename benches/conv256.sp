@@ -2,9 +2,11 @@ conv256: whole bq_afe, one 256-clock conversion after the PTAT has settled
 * Specification row 3 (count256_error) and the project's count256_tt.
 * The bench reference as the architecture gives it: VREFP/VREFN from ideal sources through
 * 1 kohm each with 5 pF at each pin; CLK from a 50 ohm source, 2 ns edges, 2 pF at the pin.
-* The supply is up from t = 0; the operating point leaves the PTAT core in its zero state
-* and the start-up brings it up within the first 50 us (row 4), so LOOP_RST is held until
-* t_rel = 101 us, in the middle of a P1 (never in P2: the bit latch of bq_sdm clears on the next P2), after which
+* The supply is up from t = 0. The operating point is seeded on the running state of the
+* PTAT core and of the OTAs' CMFB nodes (.nodeset, as ptat_start's forced start), so that
+* the conversion need not wait for a start-up (row 4's subject, not this row's); LOOP_RST is
+* held until t_rel = 61 us (30 clocks, enough for a start-up from the zero state too, should
+* the seeded point not hold), in the middle of a P1 (never in P2: the bit latch of bq_sdm clears on the next P2), after which
 * benches/conv256_post.py counts BS over the 256 decisions that follow the first
 * integration, checks each at a logic level at the instant it steers the reference, takes
 * vin at each input sample's freezing instant (P1 falling), vref at the reference caps'
@@ -13,7 +15,7 @@ conv256: whole bq_afe, one 256-clock conversion after the PTAT has settled
 .include cells/bq_sdm.spice
 .include cells/bq_afe.spice
 .param trim=32
-.param t_rel=101.0u
+.param t_rel=61.0u
 
 vdd vdd 0 {vdd}
 * reference: 0.85 V differential about 0.8 V
@@ -39,11 +41,13 @@ vchen chop_en 0 {vdd}
 vrst loop_rst 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
 
 xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
+.nodeset v(xafe.xptat.g)={vdd-1.4} v(xafe.xptat.x2)={vdd-1.3} v(xafe.xptat.d)={vdd-1.3}
++ v(xafe.xptat.a)=0.68 v(xafe.xptat.b)=0.68 v(xafe.xsdm.xota1.cmc)=0.6 v(xafe.xsdm.xota2.cmc)=0.6
 
 .control
 save v(bs) v(loop_rst) v(xafe.p1) v(xafe.p2) v(xafe.vinp) v(xafe.vinn) v(vrefp) v(vrefn)
 + v(xafe.vcm) v(xafe.xsdm.x1p) v(xafe.xsdm.x1n) v(xafe.xsdm.x2p) v(xafe.xsdm.x2n) i(vdd)
-tran 10n 622u 0 50n
+tran 10n 582u 0 50n
 linearize
 set wr_singlescale
 wrdata conv256.txt v(bs) v(loop_rst) v(xafe.p1) v(xafe.p2) v(xafe.vinp) v(xafe.vinn)

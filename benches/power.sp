@@ -27,20 +27,22 @@ vt1 t1 0 0
 vt0 t0 0 0
 ven en 0 {vdd}
 vchen chop_en 0 {vdd}
-vrst loop_rst 0 pwl(0 {vdd} 101.0u {vdd} 101.005u 0)
+vrst loop_rst 0 pwl(0 {vdd} 61.0u {vdd} 61.005u 0)
 
 xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
+* operating point seeded on the running state, as in conv256
+.nodeset v(xafe.xptat.g)={vdd-1.4} v(xafe.xptat.x2)={vdd-1.3} v(xafe.xptat.d)={vdd-1.3}
++ v(xafe.xptat.a)=0.68 v(xafe.xptat.b)=0.68 v(xafe.xsdm.xota1.cmc)=0.6 v(xafe.xsdm.xota2.cmc)=0.6
 
 .control
 save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(xafe.vinp) v(xafe.vinn)
-tran 10n 144.5u 0 50n
-* 16 clocks, 112.5 .. 144.5 us (the PTAT starts within 50 us of t = 0; the loop has run
-* 5 clocks since LOOP_RST fell at 101 us)
-meas tran idd avg i(vdd) from=112.5u to=144.5u
-meas tran iref avg i(vrp) from=112.5u to=144.5u
+tran 10n 104.5u 0 50n
+* 16 clocks, 72.5 .. 104.5 us (the loop has run 5 clocks since LOOP_RST fell at 61 us)
+meas tran idd avg i(vdd) from=72.5u to=104.5u
+meas tran iref avg i(vrp) from=72.5u to=104.5u
 let vin = v(xafe.vinp) - v(xafe.vinn)
-meas tran vin1 avg vin from=110.5u to=112.5u
-meas tran vin2 avg vin from=142.5u to=144.5u
+meas tran vin1 avg vin from=70.5u to=72.5u
+meas tran vin2 avg vin from=102.5u to=104.5u
 if abs(vin2 - vin1) > 1e-3*abs(vin1)
   echo "power: the input still moves ($&vin1 V, $&vin2 V): the PTAT has not settled; no figure"
 else
