@@ -24,8 +24,8 @@ tables:
 	$(PYTHON) sizing/sizing.py
 	$(PYTHON) sizing/delays.py
 
-convert:
-	signoff sim $(CONFIG) conv256 --corner tt
+convert: setup
+	signoff sim $(CONFIG) conv256 --corner tt --at temp=27 | grep -E "^conv256|count_error"
 
 
 CORNER ?= tt
@@ -44,7 +44,7 @@ pending:
 	@echo "== signoff/pending: figures not met and parts not built yet =="
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: setup pytest signoff pending
 
 clean:
 	rm -rf build

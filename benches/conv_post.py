@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Reads one whole-circuit conversion written by a conversion deck and prints its figures.
 
-    python3 benches/conv_post.py FILE [N]
+    python3 benches/conv_post.py FILE [N] [--temp]
 
 FILE is the deck's wrdata output (in $SIGNOFF_DIR when run by signoff), with the columns
 time, bs, loop_rst, p1, p2, vinp, vinn, vrefp, vrefn, vcm, x1p, x1n, x2p, x2n
@@ -21,7 +21,11 @@ The conversion, as bq_sdm defines it:
   decision was 1 (the reference caps' sampling instant);
 - count_error = |count - N vin / vref|;
 - x1_side_v, x2_side_v: the largest excursion of any integrator output from VCM over the
-  conversion (design review R1, against 0.2 V a side).
+  conversion (design review R1, against 0.2 V a side);
+- with --temp (a whole-circuit conversion at code 32): temp_read_c, the temperature that
+  the untrimmed design constant reads from mu: Vin = 4 (RL/R1) (k/q) ln 8 T with
+  RL/R1 = 14/6 (bq_s2d's 14 segments over bq_ptat's 6 of the same res_high_po), so
+  T = mu Vref / (4 (14/6) (k/q) ln 8).
 A figure is printed only when everything it needs was found. Missing or malformed data
 (no file, wrong columns, no reset edge, too few decisions) ends the script non-zero; a bit
 off a logic level or an input that still moves leaves count_error out (the row fails).
@@ -55,7 +59,9 @@ def main():
     path = sys.argv[1]
     if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    n = int(sys.argv[2]) if len(sys.argv) > 2 else 256
+    args = [a for a in sys.argv[2:] if not a.startswith("--")]
+    n = int(args[0]) if args else 256
+    want_temp = "--temp" in sys.argv[2:]
     if not os.path.exists(path):
         fail(f"no simulation output {path}")
     raw = np.loadtxt(path)
@@ -129,6 +135,10 @@ def main():
     print(f"vin_mean_v = {vin_mean:.6f}")
     print(f"vref = {vref:.6f}")
     print(f"mu = {vin / vref:.6f}")
+    if want_temp:
+        k_q = 1.380649e-23 / 1.602176634e-19
+        t_read = (vin / vref) * 0.85 / (4 * (14 / 6) * k_q * np.log(8)) - 273.15
+        print(f"temp_read_c = {t_read:.3f}")
     # a circuit that fails these prints its other figures but no count_error (the row
     # then has no value and fails); the run itself is sound, so the exit code stays 0
     if bad:

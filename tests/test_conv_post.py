@@ -67,3 +67,15 @@ def test_missing_output_is_refused(tmp_path):
     rc, figs, out = run(tmp_path / "none.txt")
     assert rc != 0
     assert not figs
+
+
+def test_temperature_read_follows_the_design_constant(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, mu=0.6)
+    env = dict(os.environ, SIGNOFF_VDD="1.8")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conv_post.py"), str(f), "256", "--temp"],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode == 0, p.stdout
+    t = float(p.stdout.split("temp_read_c = ")[1].split()[0])
+    # mu Vref = 4 (14/6) (k/q) ln 8 T: 0.51 V reads 304.9 K
+    assert t == pytest.approx(0.6 * 0.85 / (4 * 14 / 6 * 8.617333e-5 * 2.0794415) - 273.15, abs=0.01)

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Writes the README's table of results from a sign-off run.
+
+    python3 docs/results.py RUN_DIR "RUN" > table.md
+
+RUN_DIR is a run's folder (build/signoff/bisque after `signoff run signoff/bisque.toml`);
+RUN names the run in the table (command, machine, date). For each [[spec]] row of the
+configuration (the locked rows first, then the project's), it reads the values the run
+recorded (RUN_DIR/spec/values.csv), takes the worst against the row's bound, and gives the
+state: met, missed, or pending (the row stands in signoff/pending), or not measured. Rows
+with no bound (reported figures) show their value and "reported".
+"""
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def rows():
+    with open(os.path.join(ROOT, "signoff", "bisque.toml"), "rb") as f:
+        top = tomllib.load(f)
+    out = []
+    for inc in top["include"]:
+        with open(os.path.join(ROOT, inc), "rb") as f:
+            out += tomllib.load(f).get("spec", [])
+    return out
+
+
+def pending():
+    keys = set()
+    with open(os.path.join(ROOT, "signoff", "pending")) as f:
+        for line in f:
+            if line.strip() and not line.startswith("#"):
+                keys.add(line.split()[0])
+    return keys
+
+
+def worst(spec, vals):
+    lo, hi = spec.get("min"), spec.get("max")
+    if hi is not None and lo is None:
+        return max(vals, key=lambda v: v[1])
+    if lo is not None and hi is None:
+        return min(vals, key=lambda v: v[1])
+    if lo is not None and hi is not None:
+        return max(vals, key=lambda v: max(v[1] - hi, lo - v[1]))
+    return max(vals, key=lambda v: abs(v[1]))
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    run_dir, run = sys.argv[1], sys.argv[2]
+    path = os.path.join(run_dir, "spec", "values.csv")
+    if not os.path.exists(path):
+        sys.exit(f"no {path}: run the sign-off first")
+    values = {}
+    with open(path) as f:
+        for r in csv.DictReader(f):
+            values.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["unit"]))
+    pend = pending()
+    print(f"Run: {run}. Values are the worst over the row's points.\n")
+    print("| row | specification | limit | value | where | state |")
+    print("|---|---|---|---|---|---|")
+    for s in rows():
+        name = s["name"]
+        unit = s.get("unit", "")
+        lim = []
+        if "min" in s:
+            lim.append(f"≥ {s['min']:g}")
+        if "max" in s:
+            lim.append(f"≤ {s['max']:g}")
+        limit = (" and ".join(lim) + f" {unit}") if lim else "reported"
+        about = s.get("about", "").replace("|", "\\|")
+        vals = values.get(name, [])
+        listed = f"bisque:spec:{name}" in pend
+        if not vals:
+            state = "pending (not measured)" if listed else "not measured"
+            print(f"| {name} | {about} | {limit} | | | {state} |")
+            continue
+        where, v, _ = worst(s, vals)
+        ok = all((("min" not in s) or x >= s["min"]) and (("max" not in s) or x <= s["max"])
+                 for _, x, _ in vals)
+        if not lim:
+            state = "reported"
+        elif s.get("stretch"):
+            state = "stretch, met" if ok else "stretch, missed"
+        elif ok:
+            state = "met"
+        else:
+            state = "missed, pending" if listed else "missed"
+        print(f"| {name} | {about} | {limit} | {v:.4g} {unit} | {where} | {state} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -38,7 +38,17 @@ said there and in docs/failures.md.
 
 ## Results
 
+Every row of the specification (the locked limits) and the project's own rows, from one
+whole sign-off run on the schematic netlists. "Pending" rows stand in signoff/pending with
+their reason; the model's rows (5, 6 and the model match) are not built yet.
+
 RESULTS_TABLE
+
+Reported before trim (rows without a bound): the PTAT loop's input-referred offset, the
+single-to-differential stage's, and the modulator's with chopping off and on are in the
+table's reported rows (sigma over 20 mismatch samples at tt).
+
+Run times: RUN_TIMES
 
 ## Set-up and commands
 

@@ -114,3 +114,22 @@ Fix (clock generator): the line was cut to 33 cells (28 cells of gap, 5.4 ns at 
   (+9 .. 14 mV).
 - A 3.55 um MIM unit is 27.4 fF, not 25 fF (the kit adds 0.15 um to each side). Fix: side
   = sqrt(C / 2 fF/um2) - 0.15 um = 3.385 um.
+
+## Comparator and clock generator (bq_cmp, bq_clkgen)
+- Comparator memory over 1 mV: the SR latch hung straight on the StrongARM outputs and
+  loaded them by an amount that depended on Q/QB, so 1 mV decisions followed the previous
+  bit. Fix: two inverters a side between the StrongARM and the latch.
+- 1 mV decisions set by time-step error: at the default reltol (about 1.8 mV on a 1.8 V
+  node) the result moved with the step. Fix: reltol 1e-5 in cmp_dec.
+- Comparator leakage: PMOS at L 0.15 um leak about 20 nA/um at ff_hot (0.42 uA against a
+  0.5 uA budget at 105 C). Fix: every PMOS at L 0.25 um (0.048 uA).
+- CHOP stopped toggling at tt, 105 C in the clkgen bench: at the default reltol one 0.8 ns
+  step crossed the flop's clock edge with both of its transmission gates on. Fix: reltol
+  1e-4 in clkgen (a 0.05 ns max-step run toggles correctly). The whole-circuit decks keep
+  the default reltol for run time: a stalled CHOP there would cost at most a chopping
+  cycle, not a count; it is listed as a check still to add.
+- The clkgen bench took over 15 minutes: a 0.1 ns print step capped the step. Fix: 10 ns.
+- rst_ok could not catch a missing RST device (the StrongARM settled to Q = 0 at zero input
+  anyway). Fix: the bench holds RST through a +100 mV decision.
+- dlygate4sd3_1 rejected for the delay line: at ss, -40 C its model draws about 18 nA a cell
+  at rest; clkdlybuf4s50_1 is used (about 45 nA per ns of delay).
