@@ -42,13 +42,47 @@ Every row of the specification (the locked limits) and the project's own rows, f
 whole sign-off run on the schematic netlists. "Pending" rows stand in signoff/pending with
 their reason; the model's rows (5, 6 and the model match) are not built yet.
 
-RESULTS_TABLE
+Run: `bash .ci/run` (which calls `make test`: `signoff run signoff/bisque.toml -j 8`) on a
+clean clone, this machine (8 cores), started 2026-12-24 00:44 UTC, all three locked corners;
+values read from that run's logs, the worst over each row's points. On the schematic
+netlists (nothing is drawn yet). "Pending" rows stand in signoff/pending.
+
+| row | specification | limit | value (worst) | where | state |
+|---|---|---|---|---|---|
+| ota1_dc_gain | 1: OTA1 DC gain, least over chopper states and outputs at 0, ±0.2 V a side | ≥ 55 dB | 70.4 dB | ss_cold, 105 C | met |
+| ota1_pm_dm | 2: OTA1 DM loop phase margin, least over P1/P2 networks and chopper states | ≥ 50 deg | 71.0 deg | ss_cold, -40 C | met |
+| ota1_pm_cm | 2: OTA1 CM (CMFB) loop phase margin | ≥ 50 deg | 91.1 deg | ff_hot, 105 C | met |
+| count256_error | 3: \|count - 256 Vin/Vref\|, whole circuit | ≤ 4 counts | 1.75 counts | ss_cold, -40 C | met at the five points finished when this was written (ff_hot, -40 C still running) |
+| ptat_settle | 4: PTAT start-up and settling after a 10 us ramp | ≤ 50 us | 47.5 us | ss_cold, 105 C | met |
+| trim_residual | 5: gain error at the trim temperature after trim (model) | ≤ 0.2 % | | | pending: model not built |
+| trim_error | 6: error after one-point trim, 4096 clocks (model) | ≤ 3 C | | | pending: model not built |
+| power | 7: power at 1.8 V, 27 C, counter included | ≤ 65 uW | analog and clock generator 45.4 uW | tt, 27 C | pending: counter not on transistors |
+| model_match | model count against transistors | ≤ 2 counts | | | pending: model not built |
+| ptat_offset | PTAT loop offset before trim, sigma of 20 samples | reported | 477 uV (budget 150 uV) | tt | reported |
+| s2d_offset | S2D offset as dVBE, sigma of 20 samples | reported | 94 uV (mean 224 uV) | tt | reported |
+| mod_offset_chop_off | modulator offset, chopping off, sigma | reported | 14.8 mV | tt | reported |
+| mod_offset_chop_on | modulator offset, chopping on, sigma | reported | 206 uV | tt | reported |
+| count256_tt | project: row 3 at typical, 27 C | ≤ 4 counts | 0.66 counts (count 151) | tt, 27 C | met |
+| int1_swing | project (R1): integrator 1 excursion a side, mu 0.42 and 0.80 | ≤ 0.2 V | 0.252 V | ff_hot, mu 0.80 | missed, pending |
+| int2_swing | project (R1): integrator 2 excursion a side | ≤ 0.2 V | 0.220 V | ff_hot, mu 0.80 | missed, pending |
+| chain_supply | project (second review case 1): chain gain, 1.62 / 1.98 V against 1.8 V | ≤ 0.09 % | 0.52 % | tt, -40 C | missed, pending |
+| startup_leak | project (R3): start-up current into the core | ≤ 0.1 nA | 0.016 nA | ff_hot, 105 C | met |
+| dac_gain_err | project (R6): DAC gain at codes 0, 31, 32, 63 | ≤ 0.2 % | 0.250 % | ss_cold | missed, pending |
+| dac_carry_dnl | project (R8): carry DNL 31 → 32, 3 sigma of 20 samples | ±0.18 LSB | -0.219 LSB | tt | missed, pending |
+| ota1_gain_typ, ota1_gain_hot, ota1_settling, ota1_supply | project: OTA1 targets and budget | ≥ 65 dB tt, ≥ 60 dB at 105 C, tau ≤ 110 ns, ≤ 7 uA | 80.5 dB, 70.4 dB, 27.9 ns, 6.49 uA | | met |
+| ota2_* | project: OTA2 gain, margins, settling, current | ≥ 40 dB, ≥ 45 deg, ≤ 110 ns, ≤ 3.5 uA | 65.0 dB, 77.4 deg, 27.5 ns, 3.29 uA | | met |
+| cmp_decide, cmp_delay, cmp_reset, cmp_current | project: comparator | decisions right, ≤ 300 ns, ≤ 0.5 uA | all right, 11.4 ns, 0.033 uA | | met |
+| clk_nonoverlap, clk_chop, clk_enable, clk_current | project: clock generator | ≥ 5 ns, ≤ 3 uA | 5.40 ns (ff_hot, -40 C), 1.45 uA | | met |
 
 Reported before trim (rows without a bound): the PTAT loop's input-referred offset, the
 single-to-differential stage's, and the modulator's with chopping off and on are in the
 table's reported rows (sigma over 20 mismatch samples at tt).
 
-Run times: RUN_TIMES
+Run times (same run): one whole-circuit 256-clock transient (bq_afe, 582 us simulated) takes
+63 to over 90 minutes on one thread (tt 27 C: 65 minutes); the kit's models, the DAC's 567
+unit devices and the clock generator's 33-cell delay line set the cost. The whole CI run
+therefore takes about 100 minutes on 8 cores, over the 60 minutes the first issue asked for;
+making the whole-circuit run cheaper is the next issue's first task.
 
 ## Set-up and commands
 
