@@ -52,7 +52,7 @@ netlists (nothing is drawn yet). "Pending" rows stand in signoff/pending.
 | ota1_dc_gain | 1: OTA1 DC gain, least over chopper states and outputs at 0, ±0.2 V a side | ≥ 55 dB | 70.4 dB | ss_cold, 105 C | met |
 | ota1_pm_dm | 2: OTA1 DM loop phase margin, least over P1/P2 networks and chopper states | ≥ 50 deg | 71.0 deg | ss_cold, -40 C | met |
 | ota1_pm_cm | 2: OTA1 CM (CMFB) loop phase margin | ≥ 50 deg | 91.1 deg | ff_hot, 105 C | met |
-| count256_error | 3: \|count - 256 Vin/Vref\|, whole circuit | ≤ 4 counts | 1.75 counts | ss_cold, -40 C | met at the five points finished when this was written (ff_hot, -40 C still running) |
+| count256_error | 3: \|count - 256 Vin/Vref\|, whole circuit | ≤ 4 counts | 1.75 counts | ss_cold, -40 C | met at five points; ff_hot, -40 C did not finish within the run's 100-minute limit: pending |
 | ptat_settle | 4: PTAT start-up and settling after a 10 us ramp | ≤ 50 us | 47.5 us | ss_cold, 105 C | met |
 | trim_residual | 5: gain error at the trim temperature after trim (model) | ≤ 0.2 % | | | pending: model not built |
 | trim_error | 6: error after one-point trim, 4096 clocks (model) | ≤ 3 C | | | pending: model not built |
@@ -65,7 +65,7 @@ netlists (nothing is drawn yet). "Pending" rows stand in signoff/pending.
 | count256_tt | project: row 3 at typical, 27 C | ≤ 4 counts | 0.66 counts (count 151) | tt, 27 C | met |
 | int1_swing | project (R1): integrator 1 excursion a side, mu 0.42 and 0.80 | ≤ 0.2 V | 0.252 V | ff_hot, mu 0.80 | missed, pending |
 | int2_swing | project (R1): integrator 2 excursion a side | ≤ 0.2 V | 0.220 V | ff_hot, mu 0.80 | missed, pending |
-| chain_supply | project (second review case 1): chain gain, 1.62 / 1.98 V against 1.8 V | ≤ 0.09 % | 0.52 % | tt, -40 C | missed, pending |
+| chain_supply | project (second review case 1): chain gain, 1.62 / 1.98 V against 1.8 V | ≤ 0.09 % | 0.54 % | ss_cold, -40 C | missed, pending |
 | startup_leak | project (R3): start-up current into the core | ≤ 0.1 nA | 0.016 nA | ff_hot, 105 C | met |
 | dac_gain_err | project (R6): DAC gain at codes 0, 31, 32, 63 | ≤ 0.2 % | 0.250 % | ss_cold | missed, pending |
 | dac_carry_dnl | project (R8): carry DNL 31 → 32, 3 sigma of 20 samples | ±0.18 LSB | -0.219 LSB | tt | missed, pending |
@@ -85,7 +85,7 @@ table's reported rows (sigma over 20 mismatch samples at tt).
 Run times (same run): one whole-circuit 256-clock transient (bq_afe, 582 us simulated) takes
 63 to over 90 minutes on one thread (tt 27 C: 65 minutes); the kit's models, the DAC's 567
 unit devices and the clock generator's 33-cell delay line set the cost. The whole CI run
-therefore takes about 100 minutes on 8 cores, over the 60 minutes the first issue asked for;
+took 100 minutes (6023 s) on 8 cores, over the 60 minutes the first issue asked for;
 making the whole-circuit run cheaper is the next issue's first task.
 
 ## Set-up and commands
