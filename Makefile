@@ -3,6 +3,9 @@
 # must be on the machine; `make setup` installs the Python packages and system tools used.
 
 PYTHON ?= python3
+# a failing command in a pipe (make convert) fails the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/bisque.toml
 JOBS ?= $(shell nproc)
 
