@@ -6,7 +6,7 @@ sdm_swing: integrator swings over a 256-clock conversion at mu's ends (design re
 * of any integrator output from VCM, against the 0.2 V a side that the OTAs' gain is taken
 * over (row 1). The reference is the bench reference (1 kohm, 5 pF at each pin).
 * LOOP_RST falls at 81 us (40 clocks): from the operating point the OTAs' switched-capacitor
-* CMFB needs some 20 clocks to bring the outputs up to VCMO (docs/failures.md).
+* CMFB needs some 20 clocks to bring the outputs up to VCMO (design-failure notes).
 .include cells/bq_sdm.spice
 .param mu=0.42
 

@@ -35,7 +35,7 @@
 * (chop_to_p1_ns); the generator draws 1.44 uA at tt (clkgen_ua; bench iavg_ua 1.45).
 * The line was 80 cells long in the first cut (14 ns of gap at the fastest point): every
 * edge runs through the line, and a whole-circuit conversion took over an hour to simulate
-* (docs/failures.md); 33 cells keep the row's 5 ns.
+* (design-failure notes); 33 cells keep the row's 5 ns.
 * dlygate4sd3_1 was not used: at ss, -40 C its model draws about 18 nA a cell at rest.
 * Drivers: each phase drives about 100 fF of switch gates: inv_2 (one stage after the gate)
 * for the phase, buf_2 (two stages) for its complement, about 0.1 ns of skew between them.

@@ -53,7 +53,7 @@ XM10 din  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 p
 * --- output buffers ---------------------------------------------------------------------
 * Two inverters a side keep the SR latch's state off the StrongARM outputs: a latch gate
 * driven straight from xo, yo loads them by an amount that depends on Q, QB (its series
-* node floats on one side only), which gave a memory of over 1 mV (docs/failures.md). Both
+* node floats on one side only), which gave a memory of over 1 mV (design-failure notes). Both
 * first inverters sit at the same state (output low) at every rising edge of CLK.
 * Minimum NMOS (326 uA/um, nfet L 0.15 tt), PMOS W 0.84 (49.5 uA/um, pfet L 0.25 tt, at
 * |VGS| 1.6 V): edges under a ns into the latch gates; they need only be a few ns.

@@ -21,7 +21,7 @@
 * LOOP_RST (active high) ties the summing nodes to VCM and shorts each OTA's outputs to
 * each other: the feedback caps hold no differential charge, the summing nodes start at
 * VCM (their CM is kept by charge from then on) and the outputs' CM stays the CMFB's
-* (VCMO = VCM). Two other resets failed (docs/failures.md): outputs tied to VCM let an OTA
+* (VCMO = VCM). Two other resets failed (design-failure notes): outputs tied to VCM let an OTA
 * pull the high-impedance divider to 0.1 V, and unity feedback left the CM at 0.57 V. It
 * also presets the comparator's SR latch to b = 0 until the first P2 after it falls
 * (design review R5). LOOP_RST must fall outside

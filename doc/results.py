@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a sign-off run.
 
-    python3 docs/results.py RUN_DIR "RUN" > table.md
+    python3 doc/results.py RUN_DIR "RUN" > table.md
 
 RUN_DIR is a run's folder (build/signoff/bisque after `signoff run signoff/bisque.toml`);
 RUN names the run in the table (command, machine, date). For each [[spec]] row of the

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots a whole-circuit conversion written by benches/conv256.sp (its conv256.txt).
 
-    python3 docs/plot_conv.py RUN_DIR/conv256.txt docs/conv256_tt.png "TITLE"
+    python3 doc/plot_conv.py RUN_DIR/conv256.txt doc/conv256_tt.png "TITLE"
 
 Top: the integrator outputs' differential voltages x1 and x2 over the first 40 clocks
 after the loop reset; bottom: the bit stream. Needs matplotlib (not used by the tests).

@@ -74,9 +74,9 @@ netlists (nothing is drawn yet). "Pending" rows stand in signoff/pending.
 | cmp_decide, cmp_delay, cmp_reset, cmp_current | project: comparator | decisions right, ≤ 300 ns, ≤ 0.5 uA | all right, 11.4 ns, 0.033 uA | | met |
 | clk_nonoverlap, clk_chop, clk_enable, clk_current | project: clock generator | ≥ 5 ns, ≤ 3 uA | 5.40 ns (ff_hot, -40 C), 1.45 uA | | met |
 
-![conv256 at tt, 27 C: integrator outputs and bit stream after the loop reset](docs/conv256_tt.png)
+![conv256 at tt, 27 C: integrator outputs and bit stream after the loop reset](doc/conv256_tt.png)
 
-(docs/conv256_tt.png, made by docs/plot_conv.py from that run's conv256 waveform.)
+(doc/conv256_tt.png, made by doc/plot_conv.py from that run's conv256 waveform.)
 
 Reported before trim (rows without a bound): the PTAT loop's input-referred offset, the
 single-to-differential stage's, and the modulator's with chopping off and on are in the
