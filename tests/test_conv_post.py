@@ -79,3 +79,51 @@ def test_temperature_read_follows_the_design_constant(tmp_path):
     t = float(p.stdout.split("temp_read_c = ")[1].split()[0])
     # mu Vref = 4 (14/6) (k/q) ln 8 T: 0.51 V reads 304.9 K
     assert t == pytest.approx(0.6 * 0.85 / (4 * 14 / 6 * 8.617333e-5 * 2.0794415) - 273.15, abs=0.01)
+
+
+@pytest.mark.parametrize("mu", [0.42, 0.8])
+def test_balance_error_of_the_ideal_loop_is_zero(tmp_path, mu):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, mu=mu)
+    rc, figs, out = run(f)
+    assert rc == 0, out
+    assert figs["balance_error"] == pytest.approx(0, abs=2e-3)
+    # the count itself carries the loop's residue, which balance_error takes out
+    assert figs["count_error"] > 0.01
+
+
+def test_swing_is_the_settled_value_and_the_spike_is_reported_apart(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, mu=0.8, spike=0.3)
+    rc, figs, out = run(f)
+    assert rc == 0, out
+    clean = tmp_path / "d.txt"
+    conv_wave.write(clean, mu=0.8)
+    rc, ref, out = run(clean)
+    assert figs["x1_side_v"] == pytest.approx(ref["x1_side_v"], abs=1e-4)
+    assert figs["x2_side_v"] == pytest.approx(ref["x2_side_v"], abs=1e-4)
+    assert figs["x1_peak_v"] > figs["x1_side_v"] + 0.25
+    assert figs["x2_peak_v"] > figs["x2_side_v"] + 0.25
+
+
+def test_chop_toggles_every_clock(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f)
+    rc, figs, out = run(f)
+    assert figs["chop_missing"] == 0
+
+
+def test_a_stalled_chopper_is_counted(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, chop_stall=150)
+    rc, figs, out = run(f)
+    assert figs["chop_missing"] == 1
+
+
+def test_no_chop_column_prints_no_chop_figure(tmp_path):
+    f = tmp_path / "c.txt"
+    conv_wave.write(f, chop=False)
+    rc, figs, out = run(f)
+    assert rc == 0, out
+    assert "chop_missing" not in figs
+    assert "count" in figs
