@@ -21,7 +21,7 @@ help:
 setup:
 	@if command -v apt-get >/dev/null 2>&1 && [ "$$(id -u)" = 0 ]; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync >/dev/null; fi
-	$(PYTHON) -m pip install -q numpy scipy pytest gdstk
+	$(PYTHON) -m pip install -q numpy scipy pytest gdstk docutils
 
 tables:
 	$(PYTHON) sizing/sizing.py
