@@ -1,23 +1,15 @@
 clkgen: bq_clkgen phases, gaps, chopper, enable and current at 500 kHz
-* CLK from a 50 ohm source with 2 ns edges and 2 pF at the pin; CLK rises at 1 us + k 2 us.
-* Loads: 100 fF on each phase, complement and chopper output (tens of switch gates),
-* 10 fF on CMPCLK (comparator clock).
-* Timeline: CHOP_EN low until 0.5 us (the flop starts from reset); 0 .. 10.5 us run (periods k = 0 .. 4); 10.5 .. 14.5 us CHOP_EN low;
-* 16.5 .. 20.5 us EN low; 20.5 .. 23 us run again.
-* A phase group is "on" while any of its phase or D phase is above 10 % of VDD or any of their
-* complements is below 90 % of VDD; it is "off" once all four are past those levels.
-* Figures (periods k = 1 .. 4):
-*   nonoverlap_ns  least time from one group off to the other group on, both orders
-*   p1d_lag_ns, p2d_lag_ns  least time from P1 (P2) falling to P1D (P2D) falling, at VDD/2
-*   chop_ok   1 if in each period CHOP crosses VDD/2 exactly once, inside the gap between
-*             the P2 group going off and the P1 group coming on, CHOPB is its complement at a
-*             logic level at mid P1 and mid P2, and CHOP_EN low holds CHOP = 0, CHOPB = 1
-*   en_ok     1 if EN low holds P1, P2, P1D, P2D, CMPCLK low and the complements high, and
-*             the phases run again after EN returns high
-*   iavg_ua   mean supply current over periods 1 .. 4 (8 us) at 500 kHz
-*   ioff_ua   mean supply current with EN low
-*   p1_duty   P1 high time (at VDD/2) over the 2 us period, mean of periods 1 .. 4
-* A figure is printed only when every measure behind it succeeded.
+* CLK: 50 ohm, 2 ns edges, 2 pF; rises at 1 us + k 2 us
+* loads: 100 fF a phase, complement and chopper output; 10 fF on CMPCLK
+* CHOP_EN low to 0.5 us and 10.5 .. 14.5 us; EN low 16.5 .. 20.5 us
+* a group is on while any phase is above 10 % or any complement below 90 % of VDD
+* nonoverlap_ns: least gap between the groups, both orders, periods 1 .. 4
+* p1d_lag_ns, p2d_lag_ns: P1 (P2) to P1D (P2D) falling, at VDD/2
+* chop_ok: one CHOP crossing a period, inside the gap before P1; CHOPB its complement;
+*   CHOP_EN low holds CHOP = 0
+* en_ok: EN low holds phases and CMPCLK low, complements high; phases run after
+* iavg_ua, ioff_ua: mean supply current running (8 us) and with EN low
+* p1_duty: P1 high time over the period
 
 vdut vdut 0 {vdd}
 xdut vdut 0 clk en chop_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb cmpclk bq_clkgen
@@ -40,10 +32,7 @@ ven en 0 pwl(0 {vdd} 16.5u {vdd} 16.502u 0 20.5u 0 20.502u {vdd})
 vchen chop_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 10.5u {vdd} 10.502u 0 14.5u 0 14.502u {vdd})
 
 .tran 10n 23u
-* reltol 1e-4: at the default (1e-3) the time step stepped over the flop's clock edge in one
-* 0.8 ns step (tt, 105 C), both of its transmission gates conducted at once and CHOP stopped
-* toggling; a 0.05 ns max-step reference toggles, and so do reltol 1e-4 and trtol 1 (lag
-* 5.19 ns against the reference's 5.28 ns). Max step 10 ns between edges.
+* reltol 1e-4: the flop's clock edge is not stepped over
 .option reltol=1e-4
 .save v(vdut) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(chopb) v(cmpclk) i(vdut)
 
@@ -70,7 +59,7 @@ while k < 5
   let ts = tr - 0.5u
   let tf = tr + 1u
   let tsf = tr + 0.5u
-  * --- rising CLK: P2 group off, then P1 group on -----------------------------------------
+  * rising CLK: P2 off, P1 on
   let a1 = -1
   let a2 = -1
   let a3 = -1
@@ -113,7 +102,7 @@ while k < 5
   if on1 - off2 < gapmin
     let gapmin = on1 - off2
   end
-  * CHOP: first crossing after ts inside (off2, on1), second crossing not before tr + 1.5 us
+  * CHOP: one crossing, in the gap
   let c1 = -1
   let c2 = 1
   let d1 = -1
@@ -124,7 +113,7 @@ while k < 5
   meas tran d2 when v(chopb)=$vhs cross=2 td=$&ts
   let te = tr + 1.5u
   let ck = (c1 gt off2) * (c1 lt on1) * (c2 gt te) * (d1 gt off2) * (d1 lt on1) * (d2 gt te)
-  * complement at a logic level, mid P1 and mid P2 of this period
+  * CHOPB at a logic level, mid P1 and mid P2
   let tm1 = tr + 0.5u
   let tm2 = tr + 1.5u
   let h1 = -1
@@ -138,7 +127,7 @@ while k < 5
   let ck = ck * (((h1 gt vhi) * (h1b lt vlo)) + ((h1 lt vlo) * (h1b gt vhi)))
   let ck = ck * (((h2 gt vhi) * (h2b lt vlo)) + ((h2 lt vlo) * (h2b gt vhi)))
   let nchop = nchop + ck
-  * --- falling CLK: P1 group off, then P2 group on ----------------------------------------
+  * falling CLK: P1 off, P2 on
   let a1 = -1
   let a2 = -1
   let a3 = -1
@@ -181,7 +170,7 @@ while k < 5
   if on2 - off1 < gapmin
     let gapmin = on2 - off1
   end
-  * --- lags and duty, at VDD/2 -----------------------------------------------------------
+  * lags and duty
   let e1 = -1
   let e2 = -1
   let e3 = -1
@@ -214,7 +203,7 @@ if nmeas = nwant
   echo "p1_duty = $&p1_duty"
 end
 
-* --- CHOP_EN low (10.5 .. 14.5 us): CHOP stays 0, CHOPB 1, while the phases run ----------
+* CHOP_EN low
 let x1 = 1
 let x2 = -1
 let x3 = -1
@@ -230,7 +219,7 @@ if nchop = 4
 end
 echo "chop_ok = $&chop_ok"
 
-* --- EN low (16.5 .. 20.5 us): every phase low, complements high, then running again ------
+* EN low
 let y1 = 1
 let y2 = 1
 let y3 = 1
@@ -257,7 +246,7 @@ let en_ok = (y1 lt vlo) * (y2 lt vlo) * (y3 lt vlo) * (y4 lt vlo) * (y5 lt vlo)
 let en_ok = en_ok * (z1 gt vhi) * (z2 gt vhi) * (z3 gt vhi) * (z4 gt vhi) * (r1 gt vhi) * (r2 gt vhi)
 echo "en_ok = $&en_ok"
 
-* --- current -------------------------------------------------------------------------------
+* current
 let i1 = 1
 let i2 = 1
 meas tran i1 avg i(vdut) from=2u to=10u
@@ -266,7 +255,7 @@ if i1 < 0
   let iavg_ua = -i1 * 1e6
   echo "iavg_ua = $&iavg_ua"
 end
-* with EN low only leakage flows (sub-nA at 27 C), and its mean can come out of either sign
+* EN low: leakage only, either sign
 if i2 lt 0.5
   let ioff_ua = -i2 * 1e6
   echo "ioff_ua = $&ioff_ua"

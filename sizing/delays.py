@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Delay tables for the quantiser (bq_cmp) and the clock generator (bq_clkgen).
 
-For each locked corner's process and supply (tt 1.8 V, ss 1.62 V, ff 1.98 V), at the corner's
-own temperature and at -40 and 105 C, ngspice runs scratch decks in a temporary folder with
-the kit's models (.lib sky130.lib.spice CORNER) and standard-cell SPICE:
+For each locked corner's process, supply and resistor/capacitor corner (tt 1.8 V; ss 1.62 V,
+high; ff 1.98 V, low), at the corner's own temperature and at -40 and 105 C, ngspice runs
+scratch decks in a temporary folder with the kit's models (the continuous model files, as the
+sign-off's header lists them) and standard-cell SPICE:
 
   StrongARM: bq_cmp fed by an ideal differential input at CM 0.8 V, clocked at 500 kHz; each
   clock has the next input of VIN (1 uV .. 100 mV), with alternating sign so that every
@@ -12,8 +13,10 @@ the kit's models (.lib sky130.lib.spice CORNER) and standard-cell SPICE:
   The regeneration time constant tau_ns is the slope of delay against ln(1/|vin|) over
   10 uV .. 1 mV.
 
-  Clock generator: a chain of 20 clkdlybuf4s50_1 (per-cell rise and fall delay and supply
-  current per cell at 500 kHz) and bq_clkgen with 100 fF a phase: both gaps (group off to
+  Clock generator: a chain of 6 delay stages as bq_clkgen's line has them (clkdlybuf4s50_1
+  with 350 fF of cap_mim_m3_1 at its output; per-stage rise and fall delay over stages 2 .. 6
+  and supply current per stage at 500 kHz, caps' charge included) and bq_clkgen with 100 fF
+  a phase: both gaps (group off to
   other group on, 10 % / 90 % levels, as in benches/clkgen.sp), D-phase lags, CHOP's margin
   to P1 rising (P1 at 10 % minus CHOP at VDD/2), P1 high time.
 
@@ -35,19 +38,37 @@ from scipy import stats
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+COMB = f"{PDK_ROOT}/sky130A/libs.tech/combined"
 SCHD = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # locked corners: process, supply, own temperature
-CORNERS = {"tt": ("tt", 1.8, 27.0), "ss_cold": ("ss", 1.62, -40.0), "ff_hot": ("ff", 1.98, 105.0)}
+CORNERS = {"tt": ("tt", 1.8, 27.0, "typical", "nom"), "ss_cold": ("ss", 1.62, -40.0, "high", "high"),
+           "ff_hot": ("ff", 1.98, 105.0, "low", "low")}
+STAGE_C = 350e-15            # bq_clkgen's gap stages
+STAGE_W = 13.08              # cap_mim_m3_1 side for STAGE_C
 TEMPS = [-40.0, 105.0]
 VIN = [1e-6, 3e-6, 1e-5, 3e-5, 1e-4, 3e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1]
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def points():
-    for name, (proc, vdd, t0) in CORNERS.items():
+    for name, (proc, vdd, t0, rc, rcp) in CORNERS.items():
         for t in sorted({t0, *TEMPS}):
             yield name, proc, vdd, t
+
+
+def models(proc):
+    """The kit's model files for a process, with the corner's resistor/capacitor set."""
+    rc, rcp = {n[0]: (n[3], n[4]) for n in CORNERS.values()}[proc]
+    L = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+         ".param process_mc_factor=1", ".param mismatch_factor=1",
+         f".include {COMB}/continuous/parameters_fet_{proc}.spice",
+         f".include {COMB}/continuous/parameters_res_{rcp}.spice",
+         f".include {COMB}/continuous/parameters_cap_{rcp}.spice"]
+    L += [f".include {COMB}/continuous/models_{m}.spice"
+          for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    L += [f".include {COMB}/corners/{proc}.spice", f".include {COMB}/corners/{proc}/specialized_cells.spice",
+          f".include {COMB}/rescap/res_{rc}__cap_{rc}.spice", f".include {COMB}/rescap/res_{rc}__cap_{rc}__lin.spice"]
+    return L
 
 
 def strongarm_deck(proc, vdd, temp):
@@ -58,7 +79,7 @@ def strongarm_deck(proc, vdd, temp):
         t = 0.5e-6 + 2e-6 * k
         pwl.append(f"{t:.4e} {prev:.3e} {t + 2e-9:.4e} {s:.3e}")
         prev = s
-    L = ["bq_cmp delay against input", f".lib {LIB} {proc}", f".temp {temp}",
+    L = ["bq_cmp delay against input", *models(proc), f".temp {temp}",
          f".include {ROOT}/cells/bq_cmp.spice",
          f"vdd vdd 0 {vdd}", "vrst rst 0 0",
          f"vclk clk 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)",
@@ -83,7 +104,7 @@ def strongarm_deck(proc, vdd, temp):
 
 
 def clkgen_deck(proc, vdd, temp):
-    L = ["bq_clkgen delays", f".lib {LIB} {proc}", f".temp {temp}", f".include {SCHD}",
+    L = ["bq_clkgen delays", *models(proc), f".temp {temp}", f".include {SCHD}",
          f".include {ROOT}/cells/bq_clkgen.spice",
          f"vdd vdd 0 {vdd}", f"vch vch 0 {vdd}",
          f"vclks clks 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)", "rclk clks clk 50", "cclk clk 0 2p",
@@ -93,16 +114,17 @@ def clkgen_deck(proc, vdd, temp):
         L.append(f"cl{k} {node} 0 100f")
     L.append("cl10 cmpclk 0 10f")
     prev = "clk"
-    for k in range(1, 21):
+    for k in range(1, 7):
         L.append(f"xc{k} {prev} 0 0 vch vch c{k} sky130_fd_sc_hd__clkdlybuf4s50_1")
+        L.append(f"xk{k} c{k} 0 sky130_fd_pr__cap_mim_m3_1 w={STAGE_W} l={STAGE_W}")
         prev = f"c{k}"
     lo, hi, h = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
     L += [".option reltol=1e-4", ".tran 10n 5.9u",
-          ".save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(c2) v(c18) i(vdd) i(vch)",
+          ".save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(c1) v(c6) i(vdd) i(vch)",
           ".control", "run"]
-    # chain: stage 2 to stage 18 = 16 cells
-    L += [f"meas tran cr trig v(c2) val={h} rise=2 targ v(c18) val={h} rise=2",
-          f"meas tran cf trig v(c2) val={h} fall=2 targ v(c18) val={h} fall=2",
+    # chain: stage 1 to stage 6 = 5 stages
+    L += [f"meas tran cr trig v(c1) val={h} rise=2 targ v(c6) val={h} rise=2",
+          f"meas tran cf trig v(c1) val={h} fall=2 targ v(c6) val={h} fall=2",
           "meas tran ich avg i(vch) from=2u to=4u",
           "meas tran icg avg i(vdd) from=2u to=4u"]
     # one period: CLK rises at 3 us (gap A: P2 group off -> P1 group on), falls at 4 us (gap B)
@@ -175,7 +197,7 @@ def clkgen(pt):
     gb = list(map(float, lines(out, "gapb")[0]))
     f1, f1d, f2, f2d, r1, tch, r1lo, icg = map(float, lines(out, "edges")[0])
     return [(name, proc, vdd, temp,
-             cr / 16 * 1e9, cf / 16 * 1e9, -ich / 20 * 1e9,
+             cr / 5 * 1e9, cf / 5 * 1e9, -ich / 6 * 1e9,
              (min(ga[4:]) - max(ga[:4])) * 1e9, (min(gb[4:]) - max(gb[:4])) * 1e9,
              (f1d - f1) * 1e9, (f2d - f2) * 1e9, (r1lo - tch) * 1e9, (f1 - r1) * 1e9,
              -icg * 1e6)]
@@ -202,10 +224,10 @@ def main():
     print(f"wrote {fn}")
     fn = os.path.join(a.out, "delays_clkgen.csv")
     with open(fn, "w") as f:
-        f.write("# generated by sizing/delays.py (ngspice: clkdlybuf4s50_1 chain and bq_clkgen, "
-                "100 fF a phase, 500 kHz); do not edit\n")
-        f.write("corner,process,vdd_v,temp_c,dly_rise_ns_per_cell,dly_fall_ns_per_cell,"
-                "dly_na_per_cell,gap_p2off_p1on_ns,gap_p1off_p2on_ns,p1d_lag_ns,p2d_lag_ns,"
+        f.write("# generated by sizing/delays.py (ngspice: stages of clkdlybuf4s50_1 with 350 fF "
+                "cap_mim_m3_1, and bq_clkgen, 100 fF a phase, 500 kHz); do not edit\n")
+        f.write("corner,process,vdd_v,temp_c,stage_rise_ns,stage_fall_ns,"
+                "stage_na,gap_p2off_p1on_ns,gap_p1off_p2on_ns,p1d_lag_ns,p2d_lag_ns,"
                 "chop_to_p1_ns,p1_high_ns,clkgen_ua\n")
         for rows in cg:
             for r in rows:
