@@ -7,22 +7,18 @@ chain_supply: gain of the PTAT-DAC-S2D chain against the supply (second review, 
 * (project row chain_supply). VCMS is bq_sdm's reference as the S2D sees it: 0.45 VDD
 * through the divider's 297 kohm, with its 4 pF.
 vdd vdd 0 1.8
-bcm vcm_src 0 V = 0.45 * V(vdd)
-rcm vcm_src vcm 297k
-ccm vcm 0 4p
 vt5 t5 0 {vdd}
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-xptat vdd 0 iptat ib1 ib2 ibx bq_ptat
+xptat vdd 0 iptat ib1 ib2 vcms bq_ptat
 * the bias outputs end in diodes as in the consumers
 xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3 ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac vdd 0 iptat idac t5 t4 t3 t2 t1 t0 bq_dac
-xs2d vdd 0 idac vinp vinn vcm bq_s2d
+xs2d vdd 0 idac vinp vinn vcms bq_s2d
 .control
 * each op makes a plot of its own: carry the results across them as control variables
 alter vdd dc = 1.62

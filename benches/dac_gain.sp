@@ -9,9 +9,8 @@ vsup vdd 0 {vdd}
 iin vdd iin dc 1u
 vout sin iout 0
 xs2d vdd 0 sin vinp vinn vcms bq_s2d
-vcm vcmx 0 0.8
-rcm vcmx vcms 200k
-ccm vcms 0 2p
+* IBAUX into VCMS
+ibx vdd vcms dc 0.5u
 * code bits as 1.8 V logic
 vt5 t5 0 {vdd * (floor(code/32) - 2*floor(code/64))}
 vt4 t4 0 {vdd * (floor(code/16) - 2*floor(code/32))}

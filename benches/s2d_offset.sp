@@ -11,10 +11,8 @@ s2d_offset: bq_s2d offset as delta-VBE, from a straight-line fit over -40, 27 an
 xdut vdd 0 iin vinp vinn vcms bq_s2d
 vsup vdd 0 {vdd}
 iin iin 0 dc {2u * tk / 300.15}
-* VCMS reference: 0.8 V through 200 kohm and 2 pF, as from bq_sdm
-vcm vcmx 0 0.8
-rcm vcmx vcms 200k
-ccm vcms 0 2p
+* IBAUX into VCMS: 0.5 uA PTAT, as from bq_ptat
+ibx vdd vcms dc {0.5u * tk / 300.15}
 
 * tight tolerances: x is about 50 mV and its intercept is read to a few uV
 .option reltol=1e-6 abstol=1e-16 vntol=1e-10

@@ -3,19 +3,26 @@
 
 * main mirror: one instance a branch, m fingers of W 0.45 L 20, 40 nA a finger
 * MD: 89 nA/um, gm/ID 14, VGS 0.65 V, L 20, tt table
-XMD nd  IIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 m=25 mult=25 ad=0.131 as=0.131 pd=1.48 ps=1.48
+XMD nd  IIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 m=25 mult=25 ad=0.13 as=0.13 pd=1.48 ps=1.48
 * MF: 46/25 = 1.84
-XMF no  IIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 m=46 mult=46 ad=0.131 as=0.131 pd=1.48 ps=1.48
+XMF no  IIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 m=46 mult=46 ad=0.13 as=0.13 pd=1.48 ps=1.48
 * MT: 200 nA, the low bits' reference
-XMT nt  IIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 m=5 mult=5 ad=0.131 as=0.131 pd=1.48 ps=1.48
+XMT nt  IIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 m=5 mult=5 ad=0.13 as=0.13 pd=1.48 ps=1.48
 
-* cascodes, gates at IIN: mirror drains at IIN - VGS(lvt), about 0.25 V
-* MCI: 31 nA/um, VGS 0.41 V, lvt L 1, tt table; MCO twice MCI (2 uA)
-XMCI IIN IIN nd  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCO IOUT IIN no VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MCD: dump, 0 .. 315 nA
-XMCD VDD IIN nx  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCT gp  IIN nt  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascodes of MD and MF, gates at VB: their drains at 0.4 V
+* MCI: 16 nA/um, VGS 0.40 V, lvt L 2, tt table; MCO: 1.84 uA
+XMCI IIN vb nd  VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCO IOUT vb no VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascodes of MT and the bits, gates at IIN (as MTDC), so VB cannot hold a zero state
+* MCB: output, 0 .. 315 nA; MCD: dump
+XMCB IOUT IIN nb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCD VDD IIN nx  VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCT gp  IIN nt  VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VB: a copy of the fold current into MB
+* MB: 0.44 uA/um, VGS 0.80 V, L 20, tt table
+XMPB  vb  gp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMB   vb  vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
 
 * fold: MT's 200 nA into the low-bit diode
 * MPT, MPS: 10 nA/um, VSG 1.08 V, L 20, tt table
@@ -25,31 +32,31 @@ XMPTC gp  gp pt1 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1
 XMPS  ps1 gp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPSC gs  gp ps1 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* low bits: unit W 8 L 20 (160 um2, 5 nA), one instance a bit
-* 0.6 nA/um: gm/ID 25, VGS 0.41 V, L 20, tt table; area set by the carry DNL
-XMTD  ns  gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 m=40 mult=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low bits: unit W 16 L 20 (320 um2, 5 nA), one instance a bit
+* 0.3 nA/um: gm/ID 25, VGS 0.38 V, L 20, tt table; area set by the carry DNL
+XMTD  ns  gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=40 mult=40 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * MTDC: as MCI
-XMTDC gs  IIN ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB5 t5 gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 m=32 mult=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB4 t4 gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB3 t3 gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB2 t2 gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB1 t1 gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB0 t0 gs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XMTDC gs  IIN ns VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB5 t5 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=32 mult=32 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB4 t4 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB3 t3 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB2 t2 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB1 t1 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB0 t0 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * steering: bit k to the output cascode when TRIMk = 1, else to the dump
 * W 1 L 0.5: a few kohm at VGS 1.2 V, under 1 mV at 160 nA
-XSO5 no TRIM5 t5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSO5 nb TRIM5 t5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD5 nx TB5   t5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSO4 no TRIM4 t4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSO4 nb TRIM4 t4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD4 nx TB4   t4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSO3 no TRIM3 t3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSO3 nb TRIM3 t3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD3 nx TB3   t3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSO2 no TRIM2 t2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSO2 nb TRIM2 t2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD2 nx TB2   t2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSO1 no TRIM1 t1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSO1 nb TRIM1 t1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD1 nx TB1   t1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSO0 no TRIM0 t0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSO0 nb TRIM0 t0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD0 nx TB0   t0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIM complements
