@@ -9,11 +9,12 @@ SHELL := /bin/bash
 CONFIG := signoff/bisque.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: help setup tables convert sim test pytest signoff pending clean
+.PHONY: help setup tables layout convert sim test pytest signoff pending clean
 
 help:
 	@echo "make setup     install what the benches and tests use (apt, pip)"
 	@echo "make tables    rebuild the gm/ID and delay tables in sizing/tables"
+	@echo "make layout    draw build/gds/bq_ota1.gds (gdstk)"
 	@echo "make convert   one 256-clock conversion of the whole circuit at tt, 27 C"
 	@echo "make sim BENCH=name [CORNER=tt]   one bench at one corner"
 	@echo "make test      the project's tests and the sign-off run"
@@ -26,6 +27,10 @@ setup:
 tables:
 	$(PYTHON) sizing/sizing.py
 	$(PYTHON) sizing/delays.py
+
+layout:
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install -q gdstk
+	$(PYTHON) layout/bq_ota1.py build/gds/bq_ota1.gds
 
 convert: setup
 	signoff sim $(CONFIG) conv256 --corner tt --at temp=27 | grep -E "^conv256|count_error"
@@ -47,7 +52,7 @@ pending:
 	@echo "== signoff/pending: figures not met and parts not built yet =="
 	@cat signoff/pending
 
-test: setup pytest signoff pending
+test: setup pytest layout signoff pending
 
 clean:
 	rm -rf build
