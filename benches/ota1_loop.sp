@@ -10,7 +10,7 @@ ota1_loop: bq_ota1 in its integrator-1 network; DM and CM loop gain, DC gain, GB
 *     (beta_p1), above the 0.86 of the plan: the cell's input is small.
 * Each in both static chopper states (CHOP = 0, CHOPB = VDD unswapped; then swapped) and at
 * three output points: balanced, and OUTP - VCMO = +0.2 V and -0.2 V (design review R2).
-* About 20 fF of wiring a node (summing nodes and outputs). Network switches are ideal
+* Network switches are ideal
 * (1 ohm on, 1e15 ohm off); the network caps are cap_mim_m3_1 (side = sqrt(C/2 fF/um2) less
 * the kit's 0.15 um dw), so the cap corners move them.
 *
@@ -84,11 +84,6 @@ rc2p opl opc 1e15
 rc2n onl onc 1e15
 xcs2p opc cmi sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2n onc cmi sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* wiring
-cwsp sp 0 20f
-cwsn sn 0 20f
-cwop opl 0 20f
-cwon onl 0 20f
 
 * DC operating point (see above): the outputs are held at VCMF +- target/2 through 1e15 H;
 * the input servo nulls the DM current that these sources take (K = 3 Mohm, about 90 times the
