@@ -141,9 +141,10 @@ def string_top(w):
 
 # ---------------------------------------------------------------- rows
 class Row:
-    def __init__(self, kind, strings):
+    def __init__(self, kind, strings, centred=False):
         self.kind = kind               # "n", "p" or "cap"
         self.strings = strings         # [(w, l, seq)] or cap units [(top, bottom)]
+        self.centred = centred         # on the input pair's axis
 
 
 RING = 0.41                            # tap ring width
@@ -237,18 +238,20 @@ src_b = ["VBN2", ("VBP",), S, ("VBP",), "FA", ("VBP",), S, ("VBP",), "FB", ("VBP
 chop_f = ["SA", ("CHOP",), "FA", ("CHOPB",), "SB", ("CHOP",), "FB", ("CHOPB",), "SA"]
 casp = ["SA", ("VBP2",), "OUTN", "|", "OUTP", ("VBP2",), "SB"]
 mpc = [S, ("VBP2",), "VBP2"]
-# input chopper (W 2, L 0.15), symmetric about the pair's axis
-chin_p = ["GA", ("CHOP",), "INP", ("CHOPB",), "GB", ("CHOP",), "INN", ("CHOPB",), "GA"]
-chin_n = ["GA", ("CHOPB",), "INP", ("CHOP",), "GB", ("CHOPB",), "INN", ("CHOP",), "GA"]
+# input chopper (W 2, L 0.15), a half on each side of the pair
+chin_pl = ["GA", ("CHOP",), "INP", ("CHOPB",), "GB"]
+chin_pr = ["GB", ("CHOP",), "INN", ("CHOPB",), "GA"]
+chin_nl = ["GA", ("CHOPB",), "INP", ("CHOP",), "GB"]
+chin_nr = ["GB", ("CHOPB",), "INN", ("CHOP",), "GA"]
 # CMFB switches (W 0.42, L 0.15)
 cmt_n = ["OUTN", ("P1",), "QTA", ("P2",), "VCMO", ("P2",), "QTB", ("P1",), "OUTP"]
 cmb_n = ["CMC", ("P1",), "QBA", ("P2",), "IBIAS", ("P2",), "QBB", ("P1",), "CMC"]
 cmt_p = ["OUTN", ("P1B",), "QTA", ("P2B",), "VCMO", ("P2B",), "QTB", ("P1B",), "OUTP"]
 cmb_p = ["CMC", ("P1B",), "QBA", ("P2B",), "IBIAS", ("P2B",), "QBB", ("P1B",), "CMC"]
-# input pair (W 1, L 0.5): cross-coupled quad, dummies on VSS at the ends
+# input pair (W 1, L 0.5): ABBA, dummies on VSS at the ends
 dum = [V, (V,), V]
-pair_1 = dum + ["|", "FA", ("GA",), "TAIL", ("GB",), "FB", "|"] + dum
-pair_2 = dum + ["|", "FB", ("GB",), "TAIL", ("GA",), "FA", "|"] + dum
+pair = dum + ["|", "FA", ("GA",), "TAIL", ("GB",), "FB", ("GB",), "TAIL", ("GA",), "FA",
+              "|"] + dum
 # NMOS cascodes (W 1, L 1), sink-drain chopper (W 1, L 0.15)
 casn = ["EA", ("VBN2",), "OUTN", "|", "OUTP", ("VBN2",), "EB"]
 chop_s = ["EA", ("CHOPB",), "DA", ("CHOP",), "EB", ("CHOPB",), "DB", ("CHOP",), "EA"]
@@ -268,12 +271,11 @@ caps = [("QTA", "QBA"), ("OUTN", "CMC"), ("OUTP", "CMC"), ("OUTP", "CMC"),
 ROWS = [  # bottom to top
     Row("n", [(1, 2, bias)]),
     Row("n", [(1, 2, sinks), (0.5, 20, ncd)]),
-    Row("n", [(1, 1, casn), (1, 0.15, chop_s)]),
-    Row("n", [(1, 0.5, pair_2)]),
-    Row("n", [(1, 0.5, pair_1)]),
-    Row("n", [(0.42, 0.15, cmt_n), (2, 0.15, chin_n), (0.42, 0.15, cmb_n)]),
-    Row("p", [(0.42, 0.15, cmt_p), (2, 0.15, chin_p), (0.42, 0.15, cmb_p)]),
-    Row("p", [(3, 1, casp), (1, 0.15, chop_f), (0.42, 16, mpc)]),
+    Row("n", [(0.42, 0.15, cmt_n), (1, 1, casn), (1, 0.15, chop_s), (0.42, 0.15, cmb_n)]),
+    Row("p", [(2, 0.15, chin_pl), (2, 0.15, chin_pr)], True),
+    Row("n", [(2, 0.15, chin_nl), (1, 0.5, pair), (2, 0.15, chin_nr)], True),
+    Row("p", [(0.42, 0.15, cmt_p), (3, 1, casp), (1, 0.15, chop_f), (0.42, 0.15, cmb_p),
+              (0.42, 16, mpc)]),
     Row("p", [(1.5, 4, src_b)]),
     Row("p", [(1.5, 4, src_a)]),
     Row("cap", caps),
@@ -287,83 +289,112 @@ def row_width(row):
         + 1.5 * (len(row.strings) - 1)
 
 
+SENS = ["GA", "GB", "FA", "FB", "SA", "SB", "EA", "EB", "DA", "DB"]  # narrow, spaced
+QUIET = ["VSS", "VDD", "VBP", "VBP2", "VBN2", "IBIAS", "VCMO", "NCD"]  # AC grounds
+# signal trunks nearest the devices first
+FIRST = ["GA", "GB", "FA", "FB", "INP", "INN", "OUTP", "OUTN", "SA", "SB", "EA", "EB",
+         "DA", "DB", "TAIL", "CMC", "QTA", "QTB", "QBA", "QBB"]
+
+
+def channel(nets, ring):
+    """Track order, top (next to the row) first: signals apart, a quiet net or a
+    shield of the ring's net between each two."""
+    sig = [n for n in FIRST if n in nets] + sorted(n for n in nets
+                                                   if n not in FIRST + QUIET)
+    qui = [n for n in QUIET if n in nets]
+    order = []
+    for i, n in enumerate(sig):
+        order.append((n, False))
+        if i < len(sig) - 1:
+            sh = (qui.pop(0), True) if qui else (ring, True)
+            if n in SENS or sig[i + 1] in SENS:    # free tracks beside a folding node
+                order += [(None, False), sh, (None, False)]
+            else:
+                order.append(sh)
+    order += [(n, True) for n in qui]
+    return order
+
+
 def main(out):
-    widest = max(row_width(r) for r in ROWS)
-    xdev = 0.0                         # device area's left edge (trunks left of it)
-    rows = []                          # (straps, channel top y)
-    y = 0.0
-    plan = []
-    # channel sizes depend on the nets of each row: draw each row into its own list
-    for r in ROWS:
-        straps = []
-        xr = xdev + (widest - row_width(r)) / 2
-        plan.append((r, xr, straps))
-    # first pass: count nets per row (dry run on a scratch cell)
     global cell
-    keep = cell
-    heights = []
-    for r, xr, straps in plan:
-        cell = gdstk.Cell("scratch")
-        xe, yt = draw_row(r, xr, 0.0, straps)
-        nets = sorted({s.net for s in straps})
-        heights.append((nets, yt))
-    cell = keep
-    tracks = {}                        # net -> list of (y, xmin, xmax)
+    centred = [r for r in ROWS if r.centred]
+    axis = max(row_width(r) for r in centred) / 2
+    plan = []
+    for r in ROWS:
+        xr = axis - row_width(r) / 2 if r.centred else 0.0
+        straps = []
+        keep = cell
+        cell = gdstk.Cell("scratch")   # dry run: the row's nets
+        draw_row(r, xr, 0.0, straps)
+        cell = keep
+        ring = "VDD" if r.kind == "p" else "VSS"
+        plan.append((r, xr, channel({s.net for s in straps}, ring)))
+    tracks = {}                        # net -> [[y, xmin, xmax, full width]]
     y = 0.0
-    for (r, xr, _), (nets, yt) in zip(plan, heights):
-        ch = max(len(nets) * TRK + 0.9, 2.4)
-        ty = {n: y + 0.55 + i * TRK for i, n in enumerate(nets)}
+    for r, xr, order in plan:
+        ch = len(order) * TRK + 0.9
         ybot = y + ch
         straps = []
         xe, ytop = draw_row(r, xr, ybot, straps)
+        xmax = max(s.x for s in straps)
+        ty = {}
+        for i, (n, shield) in enumerate(order):
+            yt_ = ybot - 0.55 - i * TRK
+            if n is None:
+                continue
+            xs = [s.x for s in straps if s.net == n] if n not in ty else []
+            ty.setdefault(n, yt_)      # straps land on a net's first track
+            if shield:                 # full width
+                span = [min(xs + [xr]), max(xs + [xmax])]
+            else:
+                span = [min(xs), max(xs)]
+            tracks.setdefault(n, []).append([yt_] + span + [shield])
         for s in straps:
             yt_ = ty[s.net]
             rect(M2, s.x - 0.145, yt_ - 0.175, s.x + 0.145, s.ytop)
             box(VIA1, s.x, yt_, 0.15, 0.15)
-        for n in nets:
-            xs = [s.x for s in straps if s.net == n]
-            tracks.setdefault(n, []).append([ty[n], min(xs), max(xs)])
+            box(M1, s.x, yt_, 0.29, 0.35)
         y = ytop + 0.3
-    height = y
-    # trunks: nets on more than one track get a met3 trunk left of the devices,
-    # columns shared by nets whose spans do not overlap
-    multi = sorted((n for n in tracks if len(tracks[n]) > 1),
-                   key=lambda n: min(t[0] for t in tracks[n]))
-    cols = []                          # last y used in each column
-    where = {}
-    for n in multi:
-        lo = min(t[0] for t in tracks[n])
-        hi = max(t[0] for t in tracks[n])
-        for i, last in enumerate(cols):
-            if last < lo - 1.2:
-                cols[i] = hi
-                where[n] = i
-                break
+    # trunks: met3 columns left of the devices, signals nearest, a quiet net or a VSS
+    # shield between each two signal columns
+    multi = [n for n in tracks if len(tracks[n]) > 1 and
+             len({round(t[0], 3) for t in tracks[n]}) > 1]
+    sig = [n for n in FIRST if n in multi] + sorted(n for n in multi
+                                                    if n not in FIRST + QUIET)
+    qui = [n for n in QUIET if n in multi]
+    cols = []                          # right to left
+    for i, n in enumerate(sig):
+        cols.append(n)
+        if n in SENS:
+            cols.append(None)
         else:
-            cols.append(hi)
-            where[n] = len(cols) - 1
-    ncol = len(cols)
-    for n in multi:
-        tx = -1.0 - (ncol - 1 - where[n]) * TRUNK
-        lo = min(t[0] for t in tracks[n])
-        hi = max(t[0] for t in tracks[n])
-        rect(M3, tx - 0.2, lo - 0.3, tx + 0.2, hi + 0.3)
+            cols.append(qui.pop(0) if qui else "VSS")
+    cols += qui
+    where = {}
+    for k, n in enumerate(cols):
+        tx = -1.0 - k * TRUNK
+        if n is None:
+            continue
+        where.setdefault(n, tx)
+        ys = [t[0] for t in tracks[n]]
+        rect(M3, tx - 0.2, min(ys) - 0.3, tx + 0.2, max(ys) + 0.3)
         for t in tracks[n]:
             box(VIA1, tx, t[0], 0.15, 0.15)
             box(M2, tx, t[0], 0.37, 0.37)
             box(VIA2, tx, t[0], 0.2, 0.2)
+            box(M1, tx, t[0], 0.29, 0.35)
             t[1] = min(t[1], tx)
     for n, ts in tracks.items():
-        for yt_, a, b in ts:
-            rect(M1, a - 0.3, yt_ - 0.145, b + 0.3, yt_ + 0.145)
+        hw = 0.085 if n in SENS else 0.145
+        for yt_, a, b, _ in ts:
+            rect(M1, a - 0.2, yt_ - hw, b + 0.2, yt_ + hw)
     # labels: ports and probed nets, once each, on a trunk or a track
     for n in PORTS + PROBED:
         if n not in tracks:
             sys.exit(f"bq_ota1.py: net {n} is not drawn")
         t = tracks[n][0]
         if n in where:
-            tx = -1.0 - (ncol - 1 - where[n]) * TRUNK
-            label(M3, tx, t[0] + 0.25, n)
+            label(M3, where[n], t[0] + 0.25, n)
         else:
             label(M1, t[1] - 0.1, t[0], n)
     lib = gdstk.Library("bq_ota1", unit=1e-6, precision=1e-9)
