@@ -3,7 +3,7 @@ conv256: whole bq_afe, one 256-clock conversion after the PTAT has settled
 .include cells/bq_sdm.spice
 .include cells/bq_afe.spice
 .param trim=32
-.param vref=0.85
+.param vref={0.85*10/14}
 * loop reset released mid-P1, 30 clocks in
 .param t_rel=61.0u
 

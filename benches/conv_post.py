@@ -45,7 +45,7 @@ import numpy as np
 COLS = ["bs", "loop_rst", "p1", "p2", "vinp", "vinn", "vrefp", "vrefn", "vcm",
         "x1p", "x1n", "x2p", "x2n"]
 A1 = 0.25            # Cs1/Cf1 of bq_sdm
-RL_R1 = 14 / 6       # bq_s2d's RL segments over bq_ptat's R1 segments
+RL_R1 = 10 / 6       # bq_s2d RL segments over bq_ptat R1 segments
 SETTLED = 20e-9      # read a settled value this long before P2 falls
 
 

@@ -1,20 +1,18 @@
-power: supply power of the whole bq_afe at 1.8 V, 27 C, from a transient
-* Specification row 7. The mean supply current over 16 clocks after the PTAT has settled
-* and the loop runs (LOOP_RST released), times the supply: analog_uw covers the analog
-* blocks and the clock generator. The counter (bq_ctrl) is not on transistors yet, so no
-* total_uw is printed and row 7 stays pending with this figure (signoff/pending).
-* Same bench reference and clock as conv256; reference and clock current come from the
-* bench and are not counted (they are printed apart).
+power: supply power of the whole bq_afe from a transient
+* row 7; the counter (bq_ctrl) is not on transistors yet: analog_uw, no total_uw
 .include cells/bq_sdm.spice
 .include cells/bq_afe.spice
+.param vref={0.85*10/14}
 
 vdd vdd 0 {vdd}
-vrp vrp_src 0 1.225
-vrn vrn_src 0 0.375
+* bench reference: 1 kohm, 5 pF a pin
+vrp vrp_src 0 {0.8+vref/2}
+vrn vrn_src 0 {0.8-vref/2}
 rrp vrp_src vrefp 1k
 rrn vrn_src vrefn 1k
 crp vrefp 0 5p
 crn vrefn 0 5p
+* clock: 500 kHz, 50 ohm, 2 ns edges, 2 pF
 vck ck_src 0 pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
 rck ck_src clk 50
 cck clk 0 2p
@@ -30,14 +28,14 @@ vchen chop_en 0 {vdd}
 vrst loop_rst 0 pwl(0 {vdd} 61.0u {vdd} 61.005u 0)
 
 xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
-* operating point seeded on the running state, as in conv256
+* operating point seeded on the running state
 .nodeset v(xafe.xptat.g)={vdd-1.4} v(xafe.xptat.x2)={vdd-1.3} v(xafe.xptat.d)={vdd-1.3}
 + v(xafe.xptat.a)=0.68 v(xafe.xptat.b)=0.68 v(xafe.xsdm.xota1.cmc)=0.6 v(xafe.xsdm.xota2.cmc)=0.6
 
 .control
 save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(xafe.vinp) v(xafe.vinn)
 tran 10n 104.5u 0 50n
-* 16 clocks, 72.5 .. 104.5 us (the loop has run 5 clocks since LOOP_RST fell at 61 us)
+* 16 clocks, 72.5 .. 104.5 us, the loop running
 meas tran idd avg i(vdd) from=72.5u to=104.5u
 meas tran iref avg i(vrp) from=72.5u to=104.5u
 let vin = v(xafe.vinp) - v(xafe.vinn)
@@ -48,7 +46,7 @@ if abs(vin2 - vin1) > 1e-3*abs(vin1)
 else
   let vs = v(vdd)[0]
   let analog = -idd * vs * 1e6
-  let refuw = abs(iref) * 1.225e6
+  let refuw = abs(iref) * v(vrp_src)[0] * 1e6
   echo "analog_uw = $&analog"
   echo "ref_uw = $&refuw"
 end
