@@ -1,58 +1,14 @@
-ota1_loop: bq_ota1 in its integrator-1 network; DM and CM loop gain, DC gain, GBW, supply current
-*
-* The OTA sits in the two static clock states of integrator 1 (clocks held, so the switched
-* network is a plain capacitor network for .ac):
-*   P2 network (integrating): Cs1 = Cr1 = 200 fF a side from each summing node to the shorted
-*     bottom plates, Cf1 = 800 fF, output load the CMFB caps (inside the cell) and wiring;
-*     beta = 800/(800 + 400 + Cin): 0.63 .. 0.64 as printed (beta_p2).
-*   P1 network (sampling): Cs1, Cr1 off the summing nodes; the output drives Cs2 = 100 fF a
-*     side to VCMI (OTA2 samples OTA1 on P1); beta = 800/(800 + Cin): 0.91 .. 0.94 as printed
-*     (beta_p1), above the 0.86 of the plan: the cell's input is small.
-* Each in both static chopper states (CHOP = 0, CHOPB = VDD unswapped; then swapped) and at
-* three output points: balanced, and OUTP - VCMO = +0.2 V and -0.2 V (design review R2).
-* Network switches are ideal
-* (1 ohm on, 1e15 ohm off); the network caps are cap_mim_m3_1 (side = sqrt(C/2 fF/um2) less
-* the kit's 0.15 um dw), so the cap corners move them.
-*
-* DC paths (the SC network has none): the summing nodes and the outputs reach DC sources and
-* servos through 1e15 H each; at 10 Hz and above that reactance (>= 6e16 ohm) carries a part
-* in 1e6 of the loop's currents, so it does not load the loop in band. The CMFB node CMC, a
-* floating gate node in a static clock state, gets its DC the same way, from the steady state
-* of the switched-capacitor CMFB: V(CMC) = Vout,cm - VCMO + V(IBIAS) (Cc holds the VCMO - VB
-* that Cs brings each clock, VB = IBIAS pin).
-*
-* DM loop: a Middlebrook probe (series voltage and shunt current injection, each run alone,
-* combined as T = (Tv Ti - 1)/(Tv + Ti + 2)) at the output pins, antisymmetric.
-* CM loop: the CMFB loop is inside the cell (Cc from the outputs to CMC, CMC on the sink gates),
-* so no probe at a pin breaks it. It is taken by Blackman's formula at the sink drains DA/DB:
-* Z_cl = Z_dead/(1 + T), with a CM current injected into DA and DB; Z_dead with CMC held at AC
-* ground by 1 F (the sinks' gm then returns nothing; shorting DA/DB kills the loop, so the
-* short-circuit return ratio is zero). T = Z_dead/Z_cl - 1. Checked once (tt, 27 C, both networks,
-* unswapped, balanced) against a true Middlebrook break at the sink gates in a scratch copy of
-* the cell with those gates split from CMC: within 2 % in magnitude and 1 .. 1.5 deg in phase at
-* the crossing (Blackman's margin reads about 1 deg high). The cell's nets CMC, DA, DB must be
-* labelled in its layout for the extracted run.
-* The same probe, symmetric, gives the CM loop through the network (output CM -> Cf -> input
-* CM -> tail); with the CMFB closed it stays below 1 (tcm_pin_max_db); where it rises above 1
-* its margin joins pm_cm_deg.
-* DC gain: the OTA's gain with its load, |T/beta| at 10 Hz (T from the probe, beta = -Vid/Vod
-* from the voltage-injection run; the dominant pole is near 1 kHz), at each point and state.
-*
-* Figures: dc_gain_db (least over chopper states, points, networks), pm_dm_deg, pm_cm_deg
-* (least over chopper states, networks and points), gbw_mhz (where |T/beta| = 1, P2 network,
-* unswapped, balanced), tau_ns (1/(2 pi fc) of the DM loop, the slower network), idd_ua (VDD
-* current at balance, the 1 uA into IBIAS included), and each case (names carry the network
-* p2/p1, the chopper state c0/c1 and the point mid/hi/lo). A figure is printed only if every
-* measurement behind it succeeded; a failed one voids the run.
+ota1_loop: bq_ota1 in integrator 1; DM and CM loop margins, DC gain, supply current
+* P2 and P1 networks, both chopper states, outputs at 0 and +-0.2 V a side
 
 vdd vdd 0 {vdd}
 vcmo cmo 0 {0.8 + 0}
-* VCMI 0.80 V: the cell needs 0.70 .. 0.85 V at 1.62 V (its input switches)
+* VCMI 0.80 V
 vcmi cmi 0 {0.8 + 0}
-* PTAT bias: 1.0 uA at 27 C into IBIAS, drawn from VDD
+* PTAT bias, 1.0 uA at 27 C
 bib vdd ib i = 1e-6*(temper + 273.15)/300.15
 
-* static clocks and chopper (gains 0/1 of VDD, altered in .control)
+* static clocks and chopper
 ep1 p1 0 vdd 0 0
 ep1b p1b 0 vdd 0 1
 ep2 p2 0 vdd 0 1
@@ -62,16 +18,16 @@ echb chopb 0 vdd 0 1
 
 xdut vdd 0 sp sn op on ib cmo p1 p2 p1b p2b chop chopb bq_ota1
 
-* output probes: pin side op/on, network side opl/onl
+* Middlebrook probe at the outputs
 vzp opl op dc 0 ac 0
 vzn onl on dc 0 ac 0
 izp 0 op dc 0 ac 0
 izn 0 on dc 0 ac 0
 
-* integrator 1: Cf1 from each summing node to the opposite output
+* Cf1 800 fF
 xcfp sp onl sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcfn sn opl sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-* Cs1 and Cr1 (200 fF each) to the shorted bottom plates bp, on in the P2 network
+* Cs1, Cr1 200 fF, on in P2
 rs1p sp spc 1
 rs1n sn snc 1
 xcs1p spc bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -79,16 +35,13 @@ xcr1p spc bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs1n snc bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcr1n snc bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 rbp bp 0 1e15
-* Cs2 = 100 fF a side to VCMI, on in the P1 network
+* Cs2 100 fF, on in P1
 rc2p opl opc 1e15
 rc2n onl onc 1e15
 xcs2p opc cmi sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2n onc cmi sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* DC operating point (see above): the outputs are held at VCMF +- target/2 through 1e15 H;
-* the input servo nulls the DM current that these sources take (K = 3 Mohm, about 90 times the
-* OTA's 27 uS), the CM servo moves VCMF (from VCMO) until they take no CM current (K2 = 10
-* Mohm), so the point is the OTA's own, offset included, at the held output voltages.
+* DC point: outputs held through 1e15 H, input and CM servos
 vtgt tgt 0 dc 0
 bfp fpv 0 v = v(cmf) + v(tgt)/2
 bfn fnv 0 v = v(cmf) - v(tgt)/2
@@ -104,12 +57,12 @@ lsn sn snx 1e15
 bcmc cmx 0 v = v(cmf) - v(cmo) + v(ib)
 lcmc xdut.cmc cmx 1e15
 
-* CM loop: injection at the sink drains, CMC held at AC ground for Z_dead
+* CMFB loop, Blackman at DA/DB
 icma 0 xdut.da dc 0 ac 0
 icmb 0 xdut.db dc 0 ac 0
 ckill xdut.cmc 0 1e-30
 
-* start Newton on the physical branch (a negative CMC would open the CMFB switches)
+* the physical branch
 .option itl1=1000 gminsteps=100
 .nodeset v(ib)=0.6 v(xdut.cmc)=0.6 v(sp)=0.8 v(sn)=0.8 v(cmf)=0.8
 
@@ -120,7 +73,7 @@ set pmdm_min = 1e9
 set pmcm_min = 1e9
 set taumax = 0
 
-* supply current at balance, P2 network, unswapped
+* supply current
 op
 let idd = -i(vdd)*1e6
 echo "idd_ua = $&idd"
@@ -175,7 +128,7 @@ foreach ch 0 1
       echo "vout_cm_v_{$case} = $&vcm"
       echo "vod_v_{$case} = $&vod"
 
-      * probe at the output pins: mode 0 antisymmetric (DM), mode 1 symmetric (CM)
+      * output probe: 0 DM, 1 CM
       foreach mode 0 1
         if $mode = 0
           alter @vzn[acphase] = 180
@@ -210,7 +163,7 @@ foreach ch 0 1
         if $mode = 0
           let fc = -1
           meas ac fc when mt=1 fall=1
-          * OTA gain with its load: A = T/beta
+          * A = T/beta
           let am = mag(t/{$pv}.bet)
           let a10 = -1
           meas ac a10 find am at=10
@@ -275,8 +228,7 @@ foreach ch 0 1
             echo "ota1_loop: no DM crossover for {$case}"
           end
         else
-          * CM through the network at the pins (input CM path, CMFB closed inside)
-          * below 1 at every frequency it cannot encircle -1: no margin to take
+          * CM through the network: no margin below 1
           let tmax = vecmax(mt)
           let tmaxdb = 20*log10(tmax)
           echo "tcm_pin_max_db_{$case} = $&tmaxdb"
@@ -301,7 +253,7 @@ foreach ch 0 1
         end
       end
 
-      * CMFB loop, Blackman at DA/DB: loop closed, then CMC at AC ground
+      * closed, then CMC at AC ground
       alter @icma[acmag] = 0.5
       alter @icmb[acmag] = 0.5
       ac dec 20 1 1g
