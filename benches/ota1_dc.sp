@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vcmo cmo 0 0.8
 * PTAT bias, 1.0 uA at 27 C
 bib vdd ib i = 1e-6*(temper + 273.15)/300.15
-* clocks static in P1 (Cs across output and CMC), chopper straight
+* static P1, chopper straight
 vp1 p1 0 {vdd}
 vp1b p1b 0 0
 vp2 p2 0 0
@@ -13,15 +13,14 @@ vchb chopb 0 {vdd}
 
 xdut vdd 0 inp inn op on ib cmo p1 p2 p1b p2b chop chopb bq_ota1
 
-* DC: outputs to the opposite inputs through 1e15 H (open above 1 Hz); AC input
-* through 1 F
+* DC feedback through 1e15 H, AC input through 1 F
 lfp on inp 1e15
 lfn op inn 1e15
 vin vi 0 dc 0 ac 1
 ein vin2 0 vi 0 -1
 cip vi inp 1
 cin vin2 inn 1
-* CMC from the CMFB's steady state: Vout,cm - VCMO + V(IBIAS)
+* CMC at the CMFB's steady state
 bcmc cmx 0 v = (v(op) + v(on))/2 - v(cmo) + v(ib)
 lcmc xdut.cmc cmx 1e15
 
