@@ -227,8 +227,9 @@ def draw_caps(row, x0, ybot, straps):
 
 # ---------------------------------------------------------------- the floorplan
 V, S = "VSS", "VDD"
+dn = [V, (V,), V]                      # NMOS dummy, shorted
 # PMOS sources, gates VBP (W 1.5, L 4): m3a/m3b interdigitated, the VBP diode (2) and
-# the VBN2 feed (1) in the middle row
+# the VBN2 feed (1) in the lower row; no dummies (they would lengthen FA and FB)
 src_a = ["FA", ("VBP",), S, ("VBP",), "FB", ("VBP",), S, ("VBP",), "FA", ("VBP",), S,
          ("VBP",), "FB", ("VBP",), S, ("VBP",), "FA", ("VBP",), S, ("VBP",), "FB"]
 src_b = ["VBN2", ("VBP",), S, ("VBP",), "FA", ("VBP",), S, ("VBP",), "FB", ("VBP",), S,
@@ -236,7 +237,8 @@ src_b = ["VBN2", ("VBP",), S, ("VBP",), "FA", ("VBP",), S, ("VBP",), "FB", ("VBP
          ("VBP",), S]
 # folding-node chopper (W 1, L 0.15), PMOS cascodes (W 3, L 1), VBP2 diode (W 0.42, L 16)
 chop_f = ["SA", ("CHOP",), "FA", ("CHOPB",), "SB", ("CHOP",), "FB", ("CHOPB",), "SA"]
-casp = ["SA", ("VBP2",), "OUTN", "|", "OUTP", ("VBP2",), "SB"]
+dp = [S, (S,), S]                      # PMOS dummy
+casp = dp + ["|", "SA", ("VBP2",), "OUTN", "|", "OUTP", ("VBP2",), "SB", "|"] + dp
 mpc = [S, ("VBP2",), "VBP2"]
 # input chopper (W 2, L 0.15), a half on each side of the pair
 chin_pl = ["GA", ("CHOP",), "INP", ("CHOPB",), "GB"]
@@ -249,21 +251,20 @@ cmb_n = ["CMC", ("P1",), "QBA", ("P2",), "IBIAS", ("P2",), "QBB", ("P1",), "CMC"
 cmt_p = ["OUTN", ("P1B",), "QTA", ("P2B",), "VCMO", ("P2B",), "QTB", ("P1B",), "OUTP"]
 cmb_p = ["CMC", ("P1B",), "QBA", ("P2B",), "IBIAS", ("P2B",), "QBB", ("P1B",), "CMC"]
 # input pair (W 1, L 0.5): ABBA, dummies on VSS at the ends
-dum = [V, (V,), V]
-pair = dum + ["|", "FA", ("GA",), "TAIL", ("GB",), "FB", ("GB",), "TAIL", ("GA",), "FA",
-              "|"] + dum
+pair = dn + ["|", "FA", ("GA",), "TAIL", ("GB",), "FB", ("GB",), "TAIL", ("GA",), "FA",
+             "|"] + dn
 # NMOS cascodes (W 1, L 1), sink-drain chopper (W 1, L 0.15)
-casn = ["EA", ("VBN2",), "OUTN", "|", "OUTP", ("VBN2",), "EB"]
+casn = dn + ["|", "EA", ("VBN2",), "OUTN", "|", "OUTP", ("VBN2",), "EB", "|"] + dn
 chop_s = ["EA", ("CHOPB",), "DA", ("CHOP",), "EB", ("CHOPB",), "DB", ("CHOP",), "EA"]
 # sinks (W 1, L 2) interdigitated, VBN2 diode stack (W 0.5, L 20)
-sinks = ["DA", ("CMC",), V, ("CMC",), "DB", ("CMC",), V, ("CMC",), "DA", ("CMC",), V,
-         ("CMC",), "DB"]
+sinks = dn + ["|", "DA", ("CMC",), V, ("CMC",), "DB", ("CMC",), V, ("CMC",), "DA",
+              ("CMC",), V, ("CMC",), "DB", "|"] + dn
 ncd = [V, ("VBN2",), "NCD", ("VBN2",), "VBN2"]
 # IBIAS mirror (W 1, L 2): tail 12, diode 4, VBP 2 in finger pairs about VSS, VBP2 1
-bias = ["VBP2", ("IBIAS",)]
+bias = dn + ["|", "VBP2", ("IBIAS",)]
 for d in ["TAIL", "TAIL", "TAIL", "IBIAS", "VBP", "IBIAS", "TAIL", "TAIL", "TAIL"]:
     bias += [V, ("IBIAS",), d, ("IBIAS",)]
-bias += [V]
+bias += [V, (V,), V]                   # dummy on the last VSS
 # CMFB capacitors: Cs a side at the ends, Cc common centroid (top plate, bottom plate)
 caps = [("QTA", "QBA"), ("OUTN", "CMC"), ("OUTP", "CMC"), ("OUTP", "CMC"),
         ("OUTN", "CMC"), ("QTB", "QBB")]
