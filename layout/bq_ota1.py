@@ -99,7 +99,7 @@ def string(kind, w, l, seq, x0, y0, straps):
             straps.append(Strap(tok, cx, y0 + w / 2 + 0.175))
             x += sd
     x1 = x
-    # diffusion islands: rebuild from the sequence (the placeholders are zero-area)
+    # diffusion islands
     xs = x0
     x = x0
     for tok in seq:
@@ -285,7 +285,7 @@ ROWS = [  # bottom to top
 
 def row_width(row):
     if row.kind == "cap":
-        return len(row.strings) * (CAP + 1.7) - 1.7 + CAP * 0 + 1.2
+        return len(row.strings) * (CAP + 1.7) - 1.7 + 1.2
     return 2 * (RING + MARG) + sum(string_width(l, s) for _, l, s in row.strings) \
         + 1.5 * (len(row.strings) - 1)
 
