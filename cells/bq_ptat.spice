@@ -80,8 +80,8 @@ XM4b X2 D n4a VDD sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=
 * load stack at four times its current (2.0 uA, M6 = 8 x MNF), so X2 balances at D: gm/ID ~11 as M3.
 * M6: gm/ID 15 at L 4 um, VDS 0.3 V, tt (nfet_01v8 table): 0.44 uA/um -> W 8 um; it stays
 * saturated with G down to 0.2 V (ss_cold).
-XM5  G   X2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM6  G   VB6 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM5  GA  X2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM6  GA  VB6 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * M6 is enabled only once the start-up has let go (XS low): while the core is off nothing in
 * the amplifier pulls G down, so the start-up alone leaves the zero state
 XM6E VB6 XSB VBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,8 +91,10 @@ XSIN XSB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * Miller compensation with a nulling resistor: Cc 11.9 pF (77 x 77 um MIM), Rz 114 kohm
 * (res_high_po w 1 l 350). Loop gain by injection at M2's gate (scratch ac runs, 3 corners at
 * -40 and 105 C and tt 27 C): 59 .. 72 dB, unity gain 18 .. 67 kHz, phase margin 69 .. 76 deg.
-XRZ  G  nc VSS sky130_fd_pr__res_high_po w=1 l=350
+XRZ  GA nc VSS sky130_fd_pr__res_high_po w=1 l=350
 XCC  nc X2 sky130_fd_pr__cap_mim_m3_1 w=77 l=77
+* gate-line tap: poly from the amplifier output to the mirror gates (ptat_loop opens it)
+XRG  GA G sky130_fd_pr__res_generic_po w=1 l=1
 
 * ---- start-up: VBN senses the core current (PB into MNB, W 1 L 4)
 * While XS is high: MS1 (W 0.5 L 20, about 1 .. 2 uA) pulls G down through MSG, and MSX, MSY tie
