@@ -42,7 +42,9 @@ xo2db n2db VSS VSS VDD VDD P2DB sky130_fd_sc_hd__buf_2
 xocmp n1b  VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__inv_1
 
 * chopper: divide by 2, clocked at ckd2 (flop tap)
-xff  ckd2 qn CHOP_EN VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtp_1
+* clock buffer: the flop sees a sharp edge, not the 350 fF ramp
+xbf  ckd2 VSS VSS VDD VDD ckf sky130_fd_sc_hd__clkbuf_1
+xff  ckf qn CHOP_EN VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtp_1
 xqn  q  VSS VSS VDD VDD qn    sky130_fd_sc_hd__clkinv_1
 xoc  qn VSS VSS VDD VDD CHOP  sky130_fd_sc_hd__inv_2
 xocb q  VSS VSS VDD VDD CHOPB sky130_fd_sc_hd__inv_2
