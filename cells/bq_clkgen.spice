@@ -41,10 +41,12 @@ xo2db n2db VSS VSS VDD VDD P2DB sky130_fd_sc_hd__buf_2
 * comparator clock, a few gates
 xocmp n1b  VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__inv_1
 
-* chopper: divide by 2, clocked at ckd2 (flop tap)
-* clock buffer: the flop sees a sharp edge, not the 350 fF ramp
-xbf  ckd2 VSS VSS VDD VDD ckf sky130_fd_sc_hd__clkbuf_1
-xff  ckf qn CHOP_EN VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtp_1
+* chopper: divide by 2 of two latches open in disjoint windows (no race)
+* master: open during P2, takes the next state
+xlm  qn P2 VSS VSS VDD VDD m sky130_fd_sc_hd__dlxtp_1
+* slave: open from ckd2 to ckd, in the gap before P1; reset by CHOP_EN low
+xaw  ckd2 ckdb VSS VSS VDD VDD win sky130_fd_sc_hd__and2_1
+xls  m win CHOP_EN VSS VSS VDD VDD q sky130_fd_sc_hd__dlrtp_1
 xqn  q  VSS VSS VDD VDD qn    sky130_fd_sc_hd__clkinv_1
 xoc  qn VSS VSS VDD VDD CHOP  sky130_fd_sc_hd__inv_2
 xocb q  VSS VSS VDD VDD CHOPB sky130_fd_sc_hd__inv_2
