@@ -5,7 +5,7 @@ sdm_swing: integrator swings over a 256-clock conversion at mu 0.42 and 0.80
 * figures: benches/conv_post.py (settled swing a side, peak, count, CHOP)
 .include cells/bq_sdm.spice
 .param mu=0.42
-.param vref=0.85
+.param vref={0.85*10/14}
 
 vdd vdd 0 {vdd}
 * reference
