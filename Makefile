@@ -45,7 +45,8 @@ pytest:
 
 # The sign-off run: SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means all that
 # failed is in signoff/pending; SIGNOFF FAIL or ERROR fails this target.
-signoff:
+signoff: layout
+	signoff run signoff/bq_ota1.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
