@@ -133,3 +133,86 @@ Fix (clock generator): the line was cut to 33 cells (28 cells of gap, 5.4 ns at 
   anyway). Fix: the bench holds RST through a +100 mV decision.
 - dlygate4sd3_1 rejected for the delay line: at ss, -40 C its model draws about 18 nA a cell
   at rest; clkdlybuf4s50_1 is used (about 45 nA per ns of delay).
+
+# Corners, mismatch and layout round
+
+Each failure met while closing the corners and drawing OTA1 (runs of 2026-12-24, `signoff sim
+signoff/bisque.toml BENCH --corner C`), with its cause and fix.
+
+## Long devices with no model
+Cause: the kit's continuous model set, which signoff loads, stops at L 20.2 um; bq_dac's
+first fingered branches at L 40 .. 100 gave "could not find a valid modelname".
+Fix: L ≤ 20 um everywhere.
+
+## A W 0.42 finger fails the model's bins
+Cause: with nf, W/nf sits on a bin edge at W 0.42 um.
+Fix: DAC fingers W 0.45 um.
+
+## Fingered DAC branches lost their ratio at the corners
+Cause: the kit's corner shift of the threshold (delvto) uses the instance's total w, so
+branches of one finger width but different nf moved apart: +0.27 % at ss_cold.
+Fix: w is the finger width and the count is m = N with mult = N: one instance a branch,
+one mismatch draw scaled by the whole area (AGAUSS/sqrt(l w mult) in the kit's model), and
+the same corner shift for every branch.
+
+## The DAC's cascode bias had a zero state
+Cause: the cascodes' gate VB came from a fold whose own cascode needed VB.
+Fix: the fold's cascode (MCT) is gated from IIN.
+
+## DAC mirror gds at 0.25 V
+Cause: a mirror drain at 0.25 V has gds/ID of about 0.12 /V: 0.13 % gain error at code 0.
+Fix: cascodes biased so that the bottom devices sit at 0.4 V.
+
+## PTAT offset: larger devices broke the start-up row
+Cause: ptat_offset_sigma is set by the pnp pair (kit Is and xti mismatch, 338 uV), the loop
+amplifier's pair (170 uV) and the mirror (120 uV), found by switching each group's mismatch
+off in turn. 16 pnp units a device gave 258 uV but settle times of 50 .. 77 us at 105 C;
+with stacked mirrors, 168 uV and a 39 deg loop that rang (75 us); with more compensation,
+77 .. 90 deg but 59 .. 124 us.
+Fix: none yet. The first-cut core stays, so row 4 holds; the row is pending with these three
+attempts.
+
+## The delay line's cost
+Cause: a standard delay cell gives only about 0.25 ns at ff_hot, -40 C, so 5 ns of gap
+needs 20 or more cells, and every cell's edge costs Newton iterations in every whole-circuit
+run.
+Fix: five clkdlybuf4s50_1 stages, each into one MIM capacitor (200 fF for the lag stage,
+350 fF for the gap stages): 5.67 ns at ff_hot, -40 C.
+
+## The chopper divider loses toggles in the whole circuit
+Cause: in a transient with 50 ns steps at ngspice's default tolerance the divide-by-2 loses
+toggles (conv256 at tt: 20 .. 24 of 257 clocks); the clock generator's own bench runs at
+reltol 1e-4 and saw none. In the divider alone over 100 clocks the same loss appears at the
+default tolerance (tt 11, ss_cold 5, ff_hot 6) and vanishes at reltol 1e-4 or trtol 1, each
+of which doubles the whole circuit's run time.
+Attempts: the dfrtp clocked from the capacitor-loaded tap; a clkbuf_1 before its clock; its
+D through a delay cell; a dfrbp with D from Q_N; the flop clocked by P2DB; a divider of two
+latches open in disjoint windows (master in P2, slave from the flop tap to the line's end).
+Each still loses toggles at the default tolerance.
+Fix: none yet; project row chop_missing pending with its figure.
+
+## The bit latch flipped during P2
+Cause: in sdm_swing (ff_hot, mu 0.80) BS flipped between two time points 35 ns apart with
+the StrongARM reset, RST low and no input at the latch; the nodes rang by ±10 mV from step
+to step, the trapezoidal rule's ringing.
+Fix: sdm_swing runs Gear integration. conv256 keeps the default (its tt run had no bit off
+a level; Gear would take it past its 10-minute budget).
+
+## Layout: dummies counted by LVS
+Cause: pair dummies with drain and source on FA and gate on VSS count as devices (30 in the
+layout against 28).
+Fix: dummies on their own diffusion, gate, drain and source on the rail.
+
+## Layout: ring contacts, MIM spacing
+Cause: contacts of the guard rings' two sides overlapped at the corners (licon.1, licon.2);
+MIM units 1.4 um apart broke capm.2b and Magic's capm.11.
+Fix: contacts clear of the corners; unit pitch 3.385 + 1.7 um, top-plate landing 1.75 um off.
+
+## Layout: phase margin lost to the folding nodes' wiring
+Cause: tracks in name order put FA beside FB, GA beside GB and OUTN beside OUTP (17 .. 26 fF
+of differential coupling), and long runs to the trunks: pm_dm 52.9 deg at ss_cold, -40 C
+against 66.9 on the schematic. Runs on copies of the extraction showed FA/FB's wiring to be
+the cost (without it, 66.3 deg).
+Fix: shields and free tracks beside the folding and gate nets, rows aligned to the trunks,
+the input-chopper halves beside a one-row pair: 58.3 deg. What is left is FA/FB's capacitance
+to ground from the wide L 4 source rows, about 0.25 deg a fF.
