@@ -1,11 +1,4 @@
 chain_supply: gain of the PTAT-DAC-S2D chain against the supply (second review, case 1)
-* A part is trimmed once at one supply and then used from 1.62 to 1.98 V: the chain's
-* mirrors see their output VDS move with VDD while their diode sides do not. Operating
-* points of bq_ptat + bq_dac (code 32) + bq_s2d at VDD = 1.62, 1.8 and 1.98 V at the
-* corner's process and temperature; vin_supply_pct = the largest |Vin(VDD) / Vin(1.8 V) - 1|
-* in %. The error budget after trim has 0.35 K left at 105 C (0.09 % of 378 K) for it
-* (project row chain_supply). VCMS is bq_sdm's reference as the S2D sees it: 0.45 VDD
-* through the divider's 297 kohm, with its 4 pF.
 vdd vdd 0 1.8
 vt5 t5 0 {vdd}
 vt4 t4 0 0

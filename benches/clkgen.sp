@@ -1,15 +1,4 @@
 clkgen: bq_clkgen phases, gaps, chopper, enable and current at 500 kHz
-* CLK: 50 ohm, 2 ns edges, 2 pF; rises at 1 us + k 2 us
-* loads: 100 fF a phase, complement and chopper output; 10 fF on CMPCLK
-* CHOP_EN low to 0.5 us and 10.5 .. 14.5 us; EN low 16.5 .. 20.5 us
-* a group is on while any phase is above 10 % or any complement below 90 % of VDD
-* nonoverlap_ns: least gap between the groups, both orders, periods 1 .. 4
-* p1d_lag_ns, p2d_lag_ns: P1 (P2) to P1D (P2D) falling, at VDD/2
-* chop_ok: one CHOP crossing a period, inside the gap before P1; CHOPB its complement;
-*   CHOP_EN low holds CHOP = 0
-* en_ok: EN low holds phases and CMPCLK low, complements high; phases run after
-* iavg_ua, ioff_ua: mean supply current running (8 us) and with EN low
-* p1_duty: P1 high time over the period
 
 vdut vdut 0 {vdd}
 xdut vdut 0 clk en chop_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb cmpclk bq_clkgen

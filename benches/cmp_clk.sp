@@ -1,10 +1,4 @@
 cmp_clk: bq_cmp clocked by bq_clkgen, its input stepping across zero at the reset edge
-* CLK: 50 ohm, 2 ns edges, 2 pF; CMPCLK rises about 10 ns after CLK, falls with it
-* input: decision k at +-1, 2, 20 mV, then -+300 mV from CLK falling + (-3, 0, 3, 8 ns)
-*   until mid P2, through 10 kohm and 200 fF a side, CM 0.45 VDD
-* hold_ok: Q right and at one logic level from 50 ns after each CMPCLK rise to 5 ns
-*   before the next, decisions 0 .. 8
-* hold_right: how many of them held
 .param vcmr=0.45
 
 vdd vdd 0 {vdd}

@@ -1,22 +1,4 @@
 cmp_dec: bq_cmp decisions, delay, preset and current at 500 kHz
-* The comparator reads its input through the source it sees in the modulator (OTA2's output:
-* about 100 kohm and 200 fF a side). CLK (CMPCLK) rises at 1 us + k 2 us; the input steps
-* while CLK is low (at k 2 us + 0.5 us, 25 source time constants before the edge).
-* Decisions k = 0 .. 13 (differential input, CM):
-*   CM 0.8 V: +100m -1m +1m -100m +1m -1m +400m -400m
-*   CM 0.7 V: +1m -1m        CM 0.9 V: +1m -1m
-*   k = 12: +100m at CM 0.8 V (Q = 1); RST high from 26.2 us to 29.8 us through k = 13 (0 V)
-*   and k = 14 (+100m, where the StrongARM says 1).
-* Every 1 mV decision flips the bit, so each gives a delay. Figures:
-*   decide_ok  1 only if decisions 0 .. 12 are right and Q, QB lie within 10 % of a rail at
-*              0.5 us after each rising edge, else 0
-*   delay_ns   worst time from CLK rising to the later of Q, QB crossing VDD/2, over the
-*              1 mV decisions (printed only if every one of them crossed)
-*   rst_ok     1 if RST holds Q = 0, QB = 1 (at a logic level) after Q = 1, with zero input and
-*              with +100 mV
-*   iavg_ua    mean current of the comparator's supply over decisions 0 .. 5 (12 us)
-*   kick_dm_mv, kick_cm_mv  peak disturbance of the input (differential, common mode)
-*              during the +1 mV decision k = 2, against the source's own value
 
 vdut vdut 0 {vdd}
 vlog vlog 0 {vdd}

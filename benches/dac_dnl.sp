@@ -1,6 +1,4 @@
 dac_dnl: bq_dac carry DNL at code 31 -> 32, per mismatch sample
-* Same set-up as dac_gain (ideal 1 uA into IIN; IOUT into bq_s2d's input through an ammeter).
-* carry_dnl_lsb = (I(32) - I(31)) / LSB - 1, with LSB = (I(63) - I(0)) / 63 of the same sample.
 
 .param code = 32
 xdut vdd 0 iin iout t5 t4 t3 t2 t1 t0 bq_dac

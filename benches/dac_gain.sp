@@ -1,7 +1,4 @@
 dac_gain: bq_dac gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code)
-* IIN takes an ideal 1 uA; IOUT sinks from bq_s2d's input through an ammeter, as in bq_afe
-* (bq_s2d's VCMS from 0.8 V through 200 kohm and 2 pF). gain = IOUT / IIN; err_max_pct is the
-* largest relative error of the four codes.
 
 .param code = 32
 xdut vdd 0 iin iout t5 t4 t3 t2 t1 t0 bq_dac

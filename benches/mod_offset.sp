@@ -1,7 +1,4 @@
 mod_offset: modulator input-referred offset from integrator 1's drift, input shorted
-* bq_sdm clocked by bq_clkgen; VINP = VINN = VCM, VREFP = VREFN (no reference charge)
-* Vos = (x1[k0 + 32] - x1[k0]) / (32 a1), x1 read 20 ns before P2 rises
-* run 1 CHOP_EN low, run 2 high, same mismatch sample
 .include cells/bq_sdm.spice
 .param chop_en=0
 .param a1=0.25

@@ -1,27 +1,4 @@
 ota2_loop: bq_ota2 in its integrator-2 network; DM and CM loop gain, DC gain, GBW, supply current
-*
-* The OTA sits in the two static clock states of integrator 2 (clocks held, so the switched
-* network is a plain capacitor network for .ac):
-*   P2 network (integrating): Cs2 = 100 fF and Cr2 = 25 fF a side from each summing node to the
-*     shorted bottom plates, Cf2 = 200 fF; beta = 200/(200 + 125 + Cin) ~ 0.57.
-*   P1 network (sampling): Cs2, Cr2 off the summing nodes; beta = 200/(200 + Cin) ~ 0.85.
-* Load in both: the comparator's input, 20 fF a side, the CMFB caps (inside the cell) and
-* 20 fF of wiring on each summing node and output. Three output points: balanced, and
-* OUTP - VCMO = +0.2 V and -0.2 V. Network switches ideal (1 ohm / 1e15 ohm); network caps are
-* cap_mim_m3_1 (side = sqrt(C/2 fF/um2) less the kit's 0.15 um dw), the comparator's input
-* a plain 20 fF.
-*
-* DC paths, DM probe, CM (CMFB) loop and DC gain are taken as in ota1_loop (see there):
-* summing nodes and outputs reach DC servos through 1e15 H (input servo 6 Mohm, about 90 times
-* the OTA's 14 uS; CM servo 20 Mohm); V(CMC) = Vout,cm - VCMO + V(IBIAS) through 1e15 H; DM loop
-* by a Middlebrook probe at the output pins; CMFB loop by Blackman's formula at the sink drains
-* DA/DB with CMC at AC ground for Z_dead; DC gain = |T/beta| at 10 Hz (dominant pole near
-* 2 kHz). The cell's nets CMC, DA, DB are probed by name.
-*
-* Figures: dc_gain_db (least over networks and points), pm_dm_deg, pm_cm_deg (least over
-* networks and points), gbw_mhz (P2 network, balanced), tau_ns, idd_ua (VDD current at balance
-* incl. the 0.5 uA IBIAS), and each case. A figure is printed only if every measurement behind
-* it succeeded.
 
 vdd vdd 0 {vdd}
 vcmo cmo 0 {0.8 + 0}

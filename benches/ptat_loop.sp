@@ -1,11 +1,4 @@
 ptat_loop: bq_ptat amplifier loop gain and phase margin, broken at the amplifier output
-* The loop is opened at the gate-line tap XRG (amplifier output GA to mirror gates G) and a
-* Tian probe joins the two sides: vz in series (DC 0, so the op is the running state) and
-* iz into G. Run 1: vz ac 1, Tv = -V(GA)/V(G); run 2: iz ac 1,
-* Ti = i(vz) / (1 - i(vz)); T = (Tv Ti - 1) / (Tv + Ti + 2). It holds both paths through G:
-* the amplifier's negative one and the self-biased core's positive one.
-* pm_deg = 180 + phase(T) at |T| = 1; printed only when T at 1 Hz is above 20 dB and the
-* start-up has released (XS under 0.2 V).
 
 xdut vdd 0 o1 o2 o3 o4 bq_ptat
 vsup vdd 0 {vdd}

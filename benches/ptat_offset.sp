@@ -1,11 +1,4 @@
 ptat_offset: bq_ptat loop offset as delta-VBE, from a straight-line fit over -40, 27 and 105 C
-* At each temperature (changed inside the run, so the sample's mismatch is kept):
-*   R1(T) = the core resistor's own value, voltage over current of its segment chain,
-*   x(T)  = IPTAT_DAC(T) * R1(T).
-* R1's TC drops out of x; the loop's offset and the output mirror's ratio error remain.
-* An ideal core gives x = (k/q) ln 8 * T; vos_uv = intercept of the least-squares line
-* x(T) = a + b T (T in kelvin), in uV. Each op must be the running state (start-up released,
-* XS below 0.2 V, and IPTAT_DAC above 0.3 uA), or no vos_uv is printed.
 
 xdut vdd 0 o1 o2 o3 o4 bq_ptat
 vsup vdd 0 {vdd}

@@ -1,11 +1,4 @@
 ptat_start: bq_ptat start-up and settling after a 10 us supply ramp
-* The supply ramps 0 -> vdd in 10 us. settle_us is the time from the start of the ramp until
-* IPTAT_DAC stays within 0.1 % of its value at 300 us. It is printed only when that value lies
-* within 5 % of the forced-start operating point (an op seeded on the running state, below)
-* and the start-up has released (its current into the core under 1 nA); a core left in its
-* zero state, or a start-up that never lets go, prints no settle_us and misses the row.
-* startup_leak_na: current from the start-up switches MSG and MSX into the core's gate node G at
-* 300 us (channel and source junction); pA and below is expected, so it is printed as it is.
 
 xdut vdd 0 o1 o2 o3 o4 bq_ptat
 * each output into an NMOS diode to VSS, as its consumer takes it (pin about 0.7 V)

@@ -1,7 +1,4 @@
 s2d_headroom: least VDS - VDsat over the output stacks of bq_dac and bq_s2d, codes 0 and 63
-* bq_ptat feeds bq_dac and bq_s2d as in bq_afe; one op per code.
-* DAC: MF, MCO, B5, B4, B3; S2D: MP0, MP0C, MPA, MPAC, MNA, MNAC.
-* margin_mv is printed only when every op ran with Vin above 0.1 V.
 
 .param code = 0
 vsup vdd 0 {vdd}

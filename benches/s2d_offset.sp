@@ -1,11 +1,4 @@
 s2d_offset: bq_s2d offset as delta-VBE, from a straight-line fit over -40, 27 and 105 C
-* bq_s2d takes an ideal PTAT current, Iin(T) = 2 uA * T / 300.15 K, as bq_dac would sink it.
-* At each temperature (changed inside the run, so the sample's mismatch is kept):
-*   RL(T) = mean of the two load chains' own resistances, measured as voltage over current,
-*   x(T)  = dVBE_ideal(T) * (VINP - VINN) / (2 Iin RL),  dVBE_ideal = (k/q) ln 8 * T.
-* An ideal stage gives x = dVBE_ideal (intercept 0); a mirror ratio error that drifts with T,
-* an additive current or an RL mismatch term leaves an intercept. vos_uv = intercept of the
-* least-squares line x(T) = a + b T, in uV.
 
 .param tk = 300.15
 xdut vdd 0 iin vinp vinn vcms bq_s2d

@@ -1,8 +1,4 @@
 sdm_swing: integrator swings over a 256-clock conversion at mu 0.42 and 0.80
-* bq_sdm clocked by bq_clkgen; ideal input mu Vref about VCM, ideal bias currents
-* reference: ideal sources, 1 kohm and 5 pF a pin
-* CLK: 50 ohm, 2 ns edges, 2 pF; LOOP_RST falls mid P1 at 81 us
-* figures: benches/conv_post.py (settled swing a side, peak, count, CHOP)
 .include cells/bq_sdm.spice
 .param mu=0.42
 .param vref={0.85*10/14}

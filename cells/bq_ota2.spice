@@ -1,24 +1,4 @@
-* bq_ota2: second integrator's OTA. The folded cascode of bq_ota1 at half the current, with
-* its own switched-capacitor CMFB and no chopper (integrator 2's offset and 1/f noise reach the
-* input divided by integrator 1's gain: first-order shaped).
-*
-* Ports
-*   VDD VSS      supply (1.62 .. 1.98 V) and ground
-*   INP INN      inputs (integrator 2's summing nodes); input CM 0.70 .. 0.85 V at 1.62 V,
-*                0.80 V nominal (the same VCMI as bq_ota1)
-*   OUTP OUTN    outputs to the comparator, CM at VCMO, +-0.2 V a side
-*   IBIAS        bias: 0.5 uA at 27 C (PTAT) sourced INTO this pin, into the NMOS diode mnb
-*                (pin at about 0.55 .. 0.67 V); also the CMFB's reference VB
-*   VCMO         output CM reference (about 0.8 V)
-*   P1 P2 P1B P2B  clocks: Cs across output and CMC on P1, refreshed to VCMO - VB on P2
-* Current at 27 C: 3.25 uA from VDD including the 0.5 uA into IBIAS (budget 3.5 uA): core
-* 2 x 1.125 uA, bias branches 0.25 + 0.125 + 0.125 uA.
-*
-* Sizing: the same current densities as bq_ota1 (so the same gm/ID, VGS and VDS, from the same
-* table figures), at half the width: every mirror is built of equal unit devices, separate
-* instances. Where half the width would fall below the minimum (0.42 um), the length doubles
-* by two devices in series. The input pair follows bq_ota1's choice (NMOS, from the ss_cold
-* table).
+* bq_ota2: second integrator OTA, bq_ota1 folded cascode at half current, no chopper
 
 .subckt bq_ota2 VDD VSS INP INN OUTP OUTN IBIAS VCMO P1 P2 P1B P2B
 

@@ -1,12 +1,4 @@
-* bq_ptat: self-biased dVBE/R1 PTAT current generator with its own start-up (first cut)
-* Ports: VDD, VSS; outputs source current from PMOS mirror drains INTO each consumer's NMOS
-* diode (pin about 0.7 V): IPTAT_DAC 1.0 uA, IBIAS_OTA1 1.0 uA, IBIAS_OTA2 0.5 uA,
-* IBIAS_AUX 0.5 uA at 27 C, all PTAT (I = dVBE/R1, about +0.33 %/K).
-* Core: the loop amplifier forces V(A) = V(B), so I R1 = VT ln 8 with Q1 : Q2 = 1 : 8.
-* Kit facts that set the topology (gm/ID tables, sizing/tables): pfet_01v8 needs VSG 1.43 V
-* at gm/ID 5 (tt) and 1.54 V (ss_cold), so G sits at 0.2 .. 0.6 V and no PMOS diode can feed
-* an NMOS-input stage; the amplifier therefore drives G from a second, common-source stage.
-* Supply current at 1.8 V, 27 C (op): 8.5 uA of which 3.1 uA are the outputs.
+* bq_ptat: self-biased dVBE/R1 PTAT current generator with its own start-up
 .subckt bq_ptat VDD VSS IPTAT_DAC IBIAS_OTA1 IBIAS_OTA2 IBIAS_AUX
 
 * ---- dVBE core: Q1 (1 unit, centre of a 3x3 array) and Q2 (8 units around it), separate

@@ -1,8 +1,4 @@
 * bq_sdm: second-order switched-capacitor sigma-delta modulator, single bit
-* ports: VDD VSS VINP VINN VREFP VREFN VCM P1 P1B P2 P2B P1D P1DB P2D P2DB CHOP CHOPB
-*        CMPCLK IB1 IB2 LOOP_RST BS
-* a1 = Cs1/Cf1 = Cr1/Cf1 = 0.25; a2 = Cs2/Cf2 = 0.5; Cr2/Cf2 = 0.125 of +-Vref
-* unit cap: cap_mim_m3_1 3.385 um square, 25 fF, one instance a unit
 
 * switch: lvt transmission gate, min size (60 kohm worst, ss_cold at VREFP)
 .subckt bq_sdm_tg A B G GB VDD VSS

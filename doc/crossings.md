@@ -29,7 +29,7 @@ The least DM margin is at slow transistors with low passives (53.9 deg against 5
 network capacitors are smallest there and the folding-node pole is slowest. Every row of
 OTA1 holds at every crossing run.
 
-## Comparator (cmp_dec), run 2026-12-24 at 07:5x UTC, before this round's changes
+## Comparator (cmp_dec), run 2026-12-24 about 07:55 UTC, before this round's changes
 
 | corner | T | cmp_decide | cmp_delay_ns | cmp_reset | iavg_ua |
 |---|---|---|---|---|---|
