@@ -7,10 +7,11 @@ devices at 1 : 8 across res_high_po) feeds a 6-bit gain-trim current DAC and a
 resistor-loaded single-to-differential stage; a second-order switched-capacitor
 sigma-delta modulator with a chopped first OTA converts that PTAT voltage against a bench
 reference, and its ones are counted over 256 or 4096 clocks of a 500 kHz clock. The
-target is ±3 C from -40 to 105 C after one production trim, under 65 uW. This is the first
-cut: every block is on transistors and the whole circuit converts at the typical corner;
-corners, mismatch, the OTA1 layout, the conversion control, the model, the trim procedure
-and the datasheet are the next issues' (signoff/pending lists them).
+target is ±3 C from -40 to 105 C after one production trim, under 65 uW. Every block is on
+transistors, the chopped OTA1 is drawn (gdstk) and its extraction is simulated in every
+bench; the corners and mismatch runs are in the sign-off, with the rows still missed in
+signoff/pending; the conversion control, the model, the trim procedure and the datasheet
+are the next issue's (signoff/pending lists them).
 
 ## Block diagram
 
@@ -18,12 +19,12 @@ and the datasheet are the next issues' (signoff/pending lists them).
  VDD ─┬───────────────────────────────────────────────────────────────────────────────┐
       │                                                                               │
   bq_ptat ──IPTAT 1 uA──> bq_dac ──Idac = 2 (0.92 + 0.0025 TRIM) IPTAT──> bq_s2d      │
-  dVBE/R1, 1 : 8 pnp        6-bit gain trim          ±Idac into RL = 125 kohm          │
-  NMOS loop amp, start-up                            VINP/VINN (0.50 V at 27 C)        │
+  dVBE/R1, 1 : 8 pnp        6-bit gain trim          ±Idac into RL = 90 kohm          │
+  NMOS loop amp, start-up                            VINP/VINN (0.36 V at 27 C)        │
       │ IB1 1 uA, IB2 0.5 uA, IBAUX 0.5 uA                  │                          │
       └────────────────────────────────────┐                ▼                          │
                                         bq_sdm: Cs1/Cr1/Cf1 ─ OTA1 (chopped, SC CMFB)  │
-  VREFP/VREFN (bench, 1 kohm, 5 pF) ──────>        Cs2/Cr2/Cf2 ─ OTA2 (SC CMFB)        │
+  VREFP/VREFN (bench, 0.607 V, 1 kohm, 5 pF) ──────>        Cs2/Cr2/Cf2 ─ OTA2 (SC CMFB)        │
                                                    bq_cmp (StrongARM + SR latch) ──> BS
   CLK 500 kHz ─> bq_clkgen (sky130_fd_sc_hd) ─> P1 P2 P1D P2D (+bars) CHOP CMPCLK      │
   LOOP_RST ─> bq_sdm (integrators to VCM, latch preset)                                │
@@ -34,59 +35,107 @@ Cells, one subcircuit a file under `cells/`: `bq_ptat`, `bq_dac`, `bq_s2d`, `bq_
 `bq_ota2`, `bq_cmp`, `bq_clkgen` (the leaf cells the sign-off lists), and the levels above,
 `bq_sdm` and `bq_afe`, which the benches include. The architecture's numbers (currents,
 capacitors, coefficients) are in each cell's header; departures from the architecture are
-said there and in docs/failures.md.
+said there and in the design-failure notes.
 
 ## Results
 
 Every row of the specification (the locked limits) and the project's own rows, from one
-whole sign-off run on the schematic netlists. "Pending" rows stand in signoff/pending with
-their reason; the model's rows (5, 6 and the model match) are not built yet.
+whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff run
+signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone, CI=true and
+an empty HOME, this machine (8 cores), started 2026-12-24 10:59 UTC; wall time 2295 s
+(38 minutes). That run ended SIGNOFF FAIL, because four rows it missed (count256_error,
+count256_mc, int1_swing, int2_swing) were not yet in signoff/pending; they are now listed
+there with that run's figures. It was not run again.
 
-Run: `bash .ci/run` (which calls `make test`: `signoff run signoff/bisque.toml -j 8`) on a
-clean clone, this machine (8 cores), started 2026-12-24 00:44 UTC, all three locked corners;
-values read from that run's logs, the worst over each row's points. On the schematic
-netlists (nothing is drawn yet). "Pending" rows stand in signoff/pending.
+Netlists: rows on bq_ota1 (ota1_dc_gain, ota1_pm_dm, ota1_pm_cm, ota1_gain_typ,
+ota1_gain_hot, ota1_settling, ota1_supply) and every whole-circuit run (conv256, power,
+sdm_swing, mod_offset) simulate the extracted OTA1 (Magic, capacitance only, from
+build/gds/bq_ota1.gds); every other row is on the schematic netlists; the model's rows
+(trim_residual, trim_error, the stretch rows, model_match) are not built. bq_ota1's own
+configuration passed in the same run: drc, lvs, pex, its DC gain on the extraction (78.9 dB
+worst, ss_cold 105 C) and its layout fault (pair gates swapped, caught by LVS).
 
-| row | specification | limit | value (worst) | where | state |
+Run: clean-clone CI run, bash .ci/run, 2026-12-24 10:59 UTC, 8 cores, 38 min. Values are the worst over the row's points.
+
+| row | specification | limit | value | where | state |
 |---|---|---|---|---|---|
-| ota1_dc_gain | 1: OTA1 DC gain, least over chopper states and outputs at 0, ±0.2 V a side | ≥ 55 dB | 70.4 dB | ss_cold, 105 C | met |
-| ota1_pm_dm | 2: OTA1 DM loop phase margin, least over P1/P2 networks and chopper states | ≥ 50 deg | 71.0 deg | ss_cold, -40 C | met |
-| ota1_pm_cm | 2: OTA1 CM (CMFB) loop phase margin | ≥ 50 deg | 91.1 deg | ff_hot, 105 C | met |
-| count256_error | 3: \|count - 256 Vin/Vref\|, whole circuit | ≤ 4 counts | 1.75 counts | ss_cold, -40 C | met at five points; ff_hot, -40 C did not finish within the run's 100-minute limit: pending |
-| ptat_settle | 4: PTAT start-up and settling after a 10 us ramp | ≤ 50 us | 47.5 us | ss_cold, 105 C | met |
-| trim_residual | 5: gain error at the trim temperature after trim (model) | ≤ 0.2 % | | | pending: model not built |
-| trim_error | 6: error after one-point trim, 4096 clocks (model) | ≤ 3 C | | | pending: model not built |
-| power | 7: power at 1.8 V, 27 C, counter included | ≤ 65 uW | analog and clock generator 45.4 uW | tt, 27 C | pending: counter not on transistors |
-| model_match | model count against transistors | ≤ 2 counts | | | pending: model not built |
-| ptat_offset | PTAT loop offset before trim, sigma of 20 samples | reported | 477 uV (budget 150 uV) | tt | reported |
-| s2d_offset | S2D offset as dVBE, sigma of 20 samples | reported | 94 uV (mean 224 uV) | tt | reported |
-| mod_offset_chop_off | modulator offset, chopping off, sigma | reported | 14.8 mV | tt | reported |
-| mod_offset_chop_on | modulator offset, chopping on, sigma | reported | 206 uV | tt | reported |
-| count256_tt | project: row 3 at typical, 27 C | ≤ 4 counts | 0.66 counts (count 151) | tt, 27 C | met |
-| int1_swing | project (R1): integrator 1 excursion a side, mu 0.42 and 0.80 | ≤ 0.2 V | 0.252 V | ff_hot, mu 0.80 | missed, pending |
-| int2_swing | project (R1): integrator 2 excursion a side | ≤ 0.2 V | 0.220 V | ff_hot, mu 0.80 | missed, pending |
-| chain_supply | project (second review case 1): chain gain, 1.62 / 1.98 V against 1.8 V | ≤ 0.09 % | 0.54 % | ss_cold, -40 C | missed, pending |
-| startup_leak | project (R3): start-up current into the core | ≤ 0.1 nA | 0.016 nA | ff_hot, 105 C | met |
-| dac_gain_err | project (R6): DAC gain at codes 0, 31, 32, 63 | ≤ 0.2 % | 0.250 % | ss_cold | missed, pending |
-| dac_carry_dnl | project (R8): carry DNL 31 → 32, 3 sigma of 20 samples | ±0.18 LSB | -0.219 LSB | tt | missed, pending |
-| ota1_gain_typ, ota1_gain_hot, ota1_settling, ota1_supply | project: OTA1 targets and budget | ≥ 65 dB tt, ≥ 60 dB at 105 C, tau ≤ 110 ns, ≤ 7 uA | 80.5 dB, 70.4 dB, 27.9 ns, 6.49 uA | | met |
-| ota2_* | project: OTA2 gain, margins, settling, current | ≥ 40 dB, ≥ 45 deg, ≤ 110 ns, ≤ 3.5 uA | 65.0 dB, 77.4 deg, 27.5 ns, 3.29 uA | | met |
-| cmp_decide, cmp_delay, cmp_reset, cmp_current | project: comparator | decisions right, ≤ 300 ns, ≤ 0.5 uA | all right, 11.4 ns, 0.033 uA | | met |
-| clk_nonoverlap, clk_chop, clk_enable, clk_current | project: clock generator | ≥ 5 ns, ≤ 3 uA | 5.40 ns (ff_hot, -40 C), 1.45 uA | | met |
+| ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.34 dB | ss_cold temp=105 | met |
+| ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 58.27 deg | ss_cold temp=-40 | met |
+| ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 96.64 deg | ff_hot temp=-40 | met |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | | | pending (not measured) |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.591 counts | tt | met |
+| ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 77.38 deg | ss_cold temp=-40 | met |
+| ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.77 deg | ff_hot temp=-40 | met |
+| ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 50.82 deg | ff_hot temp=-40 | met |
+| ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 46.35 us | ss_cold temp=-40 | met |
+| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | | | pending (not measured) |
+| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | | | pending (not measured) |
+| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | | | not measured |
+| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | | | not measured |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | | | pending (not measured) |
+| model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | | | pending (not measured) |
+| ptat_offset | PTAT loop input-referred offset, sigma | reported | 476.5 uV | tt, sigma of 20 samples | reported |
+| s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 217.1 uV | tt, sigma of 20 samples | reported |
+| mod_offset_chop_off | modulator input-referred offset, chopping off, sigma | reported | 1.279e+04 uV | tt, sigma of 20 samples | reported |
+| mod_offset_chop_on | modulator input-referred offset, chopping on, sigma | reported | 1311 uV | tt, sigma of 20 samples | reported |
+| ctrl_bench | bq_ctrl self-checking bench: failed checks | ≤ 0 checks | | | pending (not measured) |
+| ctrl_reset | bq_ctrl reset test: outputs unknown after reset | ≤ 0 outputs | | | pending (not measured) |
+| ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | | | pending (not measured) |
+| ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | | | pending (not measured) |
+| ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | | | pending (not measured) |
+| startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.01639 nA | ff_hot temp=105 | met |
+| dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.09276 % | ss_cold | met |
+| dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.1453 LSB | tt, 3sigma of 20 samples | met |
+| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.1725 % | ss_cold temp=-40 | missed, pending |
+| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 79.83 mV | ff_hot temp=-40 | met |
+| ptat_offset_sigma | PTAT loop additive offset as dVBE, sigma of 20 samples (error budget: 150 uV) | ≤ 150 uV | 476.5 uV | tt, sigma of 20 samples | missed, pending |
+| s2d_offset_sigma | S2D additive offset as dVBE, sigma of 20 samples (error budget: 100 uV) | ≤ 100 uV | 217.1 uV | tt, sigma of 20 samples | missed, pending |
+| ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 48.2 us | tt sample 5 | met |
+| ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.49 dB | tt | met |
+| ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.34 dB | ss_cold temp=105 | met |
+| ota1_settling | OTA1 DM loop time constant 1/(2 pi fc), the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 30.7 ns | ss_cold temp=-40 | met |
+| ota1_supply | OTA1 supply current at 27 C, the 1 uA into IBIAS included (architecture budget) | ≤ 7 uA | 6.489 uA | tt | met |
+| ota2_dc_gain | OTA2 DC gain, outputs at 0, +-0.2 V a side: integrator 2's leak (about 1/A) acts behind integrator 1, whose gain divides its input-referred error, so 40 dB suffices | ≥ 40 dB | 65.04 dB | ss_cold temp=105 | met |
+| ota2_settling | OTA2 DM loop time constant, the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 27.46 ns | ss_cold temp=-40 | met |
+| ota2_supply | OTA2 supply current at 27 C, the 0.5 uA into IBIAS included (architecture budget) | ≤ 3.5 uA | 3.285 uA | tt | met |
+| cmp_decide | comparator decisions at +-1, +-100, +-400 mV (CM 0.7, 0.8, 0.9 V) right and at a logic level 0.5 us after the edge | ≥ 1  | 1  | tt temp=-40 | met |
+| cmp_delay | comparator delay, CLK rising to the bit at VDD/2, at +-1 mV | ≤ 300 ns | 11.39 ns | ss_cold temp=-40 | met |
+| cmp_reset | RST presets Q = 0, QB = 1 with zero input | ≥ 1  | 1  | tt temp=-40 | met |
+| cmp_current | comparator mean supply current at 500 kHz (architecture budget) | ≤ 0.5 uA | 0.03308 uA | tt | met |
+| clk_nonoverlap | least gap between the P1 and P2 groups (phases, D phases and complements), both orders | ≥ 5 ns | 5.671 ns | ff_hot temp=-40 | met |
+| clk_chop | CHOP toggles once a clock in the gap before P1, CHOPB its complement, CHOP_EN low holds it | ≥ 1  | 1  | tt temp=-40 | met |
+| clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met |
+| clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 2.48 uA | tt | met |
+| cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met |
+| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.2165 V | ss_cold mu=0.8 | missed, pending |
+| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.2012 V | tt mu=0.8 | missed, pending |
+| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 1311 uV | tt, sigma of 20 samples | missed, pending |
+| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | | | pending (not measured) |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | | | pending (not measured) |
 
-![conv256 at tt, 27 C: integrator outputs and bit stream after the loop reset](doc/conv256_tt.png)
+Design review findings and their guards: doc/design_review.rst. Design failures and the
+attempts on every missed row: doc/failures.md. Crossings (outside CI): doc/crossings.md.
+The longer reasoning behind each cell: doc/design_notes.md.
 
-(doc/conv256_tt.png, made by doc/plot_conv.py from that run's conv256 waveform.)
+### Run times (same CI run, 8 parallel jobs, one thread each)
 
-Reported before trim (rows without a bound): the PTAT loop's input-referred offset, the
-single-to-differential stage's, and the modulator's with chopping off and on are in the
-table's reported rows (sigma over 20 mismatch samples at tt).
+| run | wall time |
+|---|---|
+| conv256, tt 27 C | 10.0 min (also 10.0 min alone on this machine, 2026-12-24 10:43 UTC) |
+| conv256, other points and mismatch samples | 10 to 15 min; ff_hot -40 C did not finish within its 15-minute limit |
+| sdm_swing (Gear integration) | about 9.5 min a point |
+| whole CI run | 2295 s (38 min) |
 
-Run times (same run): one whole-circuit 256-clock transient (bq_afe, 582 us simulated) takes
-63 to over 90 minutes on one thread (tt 27 C: 65 minutes); the kit's models, the DAC's 567
-unit devices and the clock generator's 33-cell delay line set the cost. The whole CI run
-took 100 minutes (6023 s) on 8 cores, over the 60 minutes the first issue asked for;
-making the whole-circuit run cheaper is the next issue's first task.
+A 12 us slice of conv256 at tt, one thread: 100 s as the first cut landed, 18 s with the
+fingered DAC and the five-stage delay line (2026-12-24, machine shared with other runs).
+
+### OTA1 layout
+
+![bq_ota1 layout](doc/bq_ota1_layout.png)
+
+layout/bq_ota1.py (gdstk) draws it; `make layout` writes build/gds/bq_ota1.gds;
+doc/bq_ota1_layout.png is made by layout/plot_layout.py. Area 12,663 um2 (97.14 x 130.35 um),
+from `signoff run signoff/bq_ota1.toml`, 2026-12-24.
 
 ## Set-up and commands
 
@@ -110,5 +159,5 @@ Two commands do all the rest on a fresh machine:
   reads a conversion's waveforms); `signoff/`: the configuration (`bisque.toml` includes
   the locked `bisque.limits.toml` and one part file a group of blocks) and `pending`;
   `sizing/`: table generators, tables and look-up; `tests/`: pytest cases (`cases/` holds
-  the inputs the project writes, `faults/` the planted faults); `docs/`: the review table
-  (`review.md`) and the design-failure notes (`failures.md`).
+  the inputs the project writes, `faults/` the planted faults); `doc/`: the review table, the design-failure notes, design notes, crossings and plots;
+  `layout/`: the OTA1 layout script.
