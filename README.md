@@ -20,11 +20,11 @@ are the next issue's (signoff/pending lists them).
       │                                                                               │
   bq_ptat ──IPTAT 1 uA──> bq_dac ──Idac = 2 (0.92 + 0.0025 TRIM) IPTAT──> bq_s2d      │
   dVBE/R1, 1 : 8 pnp        6-bit gain trim          ±Idac into RL = 90 kohm          │
-  NMOS loop amp, start-up                            VINP/VINN (0.36 V at 27 C)        │
-      │ IB1 1 uA, IB2 0.5 uA, IBAUX 0.5 uA                  │                          │
+  NMOS loop amp, start-up  IBAUX 0.5 uA ─> VCMS     VINP/VINN (0.36 V at 27 C)        │
+      │ IB1 1 uA, IB2 0.5 uA                               │                          │
       └────────────────────────────────────┐                ▼                          │
                                         bq_sdm: Cs1/Cr1/Cf1 ─ OTA1 (chopped, SC CMFB)  │
-  VREFP/VREFN (bench, 0.607 V, 1 kohm, 5 pF) ──────>        Cs2/Cr2/Cf2 ─ OTA2 (SC CMFB)        │
+  VREFP/VREFN (bench 0.607 V, 1k, 5p) ──>          Cs2/Cr2/Cf2 ─ OTA2 (SC CMFB)      │
                                                    bq_cmp (StrongARM + SR latch) ──> BS
   CLK 500 kHz ─> bq_clkgen (sky130_fd_sc_hd) ─> P1 P2 P1D P2D (+bars) CHOP CMPCLK      │
   LOOP_RST ─> bq_sdm (integrators to VCM, latch preset)                                │
