@@ -33,7 +33,7 @@ xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
 + v(xafe.xptat.a)=0.68 v(xafe.xptat.b)=0.68 v(xafe.xsdm.xota1.cmc)=0.6 v(xafe.xsdm.xota2.cmc)=0.6
 
 .control
-save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(xafe.vinp) v(xafe.vinn)
+save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(vrp_src) v(xafe.vinp) v(xafe.vinn)
 tran 10n 104.5u 0 50n
 * 16 clocks, 72.5 .. 104.5 us, the loop running
 meas tran idd avg i(vdd) from=72.5u to=104.5u
