@@ -216,3 +216,25 @@ the cost (without it, 66.3 deg).
 Fix: shields and free tracks beside the folding and gate nets, rows aligned to the trunks,
 the input-chopper halves beside a one-row pair: 58.3 deg. What is left is FA/FB's capacitance
 to ground from the wide L 4 source rows, about 0.25 deg a fF.
+
+# Whole-circuit round
+
+Failures met while bringing the whole-circuit runs inside their budget and closing the
+conversion's corners (runs of 2026-12-24 from 15:30 UTC on this machine, one thread each).
+
+## Wrong and flipped decisions in conv256 were the trapezoidal rule's
+Cause: conv256 at ff_hot, 105 C (clean-clone CI run) had 12 decisions off a logic level. The
+same deck cut at 86 us and rerun with the comparator's nodes saved showed, at the default
+trapezoidal integration, the StrongARM resolving x2 = -32.8 mV as a one at 82.51 us and
+x2 = +21.0 mV as a zero at 66.51 us, its nodes ringing by ±40 mV from step to step, and at
+83.50 us the latched high side dipping to 0.41 V as CMPCLK fell, which reset the SR latch
+during P2. The same deck with `.option method=gear`, and with `.option trtol=1`, resolved
+all 12 decisions of 62 .. 86 us with the sign of x2 and no high side dipped below 1.97 V at
+any reset edge. The decisions were wrong in the simulation, not in the circuit: the latch
+regenerates in about 1 ns and the trapezoidal rule stepped over it with 0.4 ns steps and
+let it ring. The kickback into OTA2 seen at the decision (about 20 mV differential) is
+absorbed by OTA2's loop within P1 and leaves no charge on Cf2.
+Cost: with the clock generator as built, Gear took a 101 us slice at tt from 136 s to
+258 s (83 k Newton iterations against 49 k); with ideal phase sources it took 58 s against
+57 s. The clock generator's switching, not the modulator, is what Gear makes dear.
+Fix: see the next note (a leaner clock generator), then the whole-circuit decks run Gear.
