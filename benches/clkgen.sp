@@ -17,12 +17,11 @@ c11 cmpclk 0 10f
 vclks clks 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
 rclk clks clk 50
 cclk clk 0 2p
-ven en 0 pwl(0 {vdd} 16.5u {vdd} 16.502u 0 20.5u 0 20.502u {vdd})
-vchen chop_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 10.5u {vdd} 10.502u 0 14.5u 0 14.502u {vdd})
+ven en 0 pwl(0 {vdd} 206.5u {vdd} 206.502u 0 210.5u 0 210.502u {vdd})
+vchen chop_en 0 pwl(0 0 0.5u 0 0.502u {vdd} 201.5u {vdd} 201.502u 0 203.5u 0 203.502u {vdd})
 
-.tran 10n 23u
-* reltol 1e-4: the flop's clock edge is not stepped over
-.option reltol=1e-4
+* default tolerances, as the whole circuit runs
+.tran 10n 222u 0 50n
 .save v(vdut) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(chopb) v(cmpclk) i(vdut)
 
 .control
@@ -42,8 +41,12 @@ let lag1 = 1
 let lag2 = 1
 let hsum = 0
 let nchop = 0
-let k = 1
-while k < 5
+let nclk = 0
+* every clock with CHOP_EN high since the clock before and EN high
+let k = 0
+while k < 110
+ let run = (k lt 100) + (k eq 102) + (k gt 104)
+ if run > 0
   let tr = 1u + k * 2u
   let ts = tr - 0.5u
   let tf = tr + 1u
@@ -179,13 +182,15 @@ while k < 5
     let lag2 = e4 - e3
   end
   let hsum = hsum + (e1 - e5)
-  let k = k + 1
+  let nclk = nclk + 1
+ end
+ let k = k + 1
 end
 if nmeas = nwant
   let nonoverlap_ns = gapmin * 1e9
   let p1d_lag_ns = lag1 * 1e9
   let p2d_lag_ns = lag2 * 1e9
-  let p1_duty = hsum / 4 / 2u
+  let p1_duty = hsum / nclk / 2u
   echo "nonoverlap_ns = $&nonoverlap_ns"
   echo "p1d_lag_ns = $&p1d_lag_ns"
   echo "p2d_lag_ns = $&p2d_lag_ns"
@@ -196,12 +201,14 @@ end
 let x1 = 1
 let x2 = -1
 let x3 = -1
-meas tran x1 max v(chop) from=10.7u to=14.5u
-meas tran x2 min v(chopb) from=10.7u to=14.5u
-meas tran x3 find v(p1) at=13.5u
+meas tran x1 max v(chop) from=201.7u to=203.5u
+meas tran x2 min v(chopb) from=201.7u to=203.5u
+meas tran x3 find v(p1) at=203.3u
 let hold = (x1 lt vlo) * (x2 gt vhi) * (x3 gt vhi)
+echo "chop_toggles = $&nchop"
+echo "chop_clocks = $&nclk"
 let chop_ok = 0
-if nchop = 4
+if nchop = nclk
   if hold = 1
     let chop_ok = 1
   end
@@ -218,19 +225,19 @@ let z1 = -1
 let z2 = -1
 let z3 = -1
 let z4 = -1
-meas tran y1 max v(p1) from=16.7u to=20.5u
-meas tran y2 max v(p2) from=16.7u to=20.5u
-meas tran y3 max v(p1d) from=16.7u to=20.5u
-meas tran y4 max v(p2d) from=16.7u to=20.5u
-meas tran y5 max v(cmpclk) from=16.7u to=20.5u
-meas tran z1 min v(p1b) from=16.7u to=20.5u
-meas tran z2 min v(p2b) from=16.7u to=20.5u
-meas tran z3 min v(p1db) from=16.7u to=20.5u
-meas tran z4 min v(p2db) from=16.7u to=20.5u
+meas tran y1 max v(p1) from=206.7u to=210.5u
+meas tran y2 max v(p2) from=206.7u to=210.5u
+meas tran y3 max v(p1d) from=206.7u to=210.5u
+meas tran y4 max v(p2d) from=206.7u to=210.5u
+meas tran y5 max v(cmpclk) from=206.7u to=210.5u
+meas tran z1 min v(p1b) from=206.7u to=210.5u
+meas tran z2 min v(p2b) from=206.7u to=210.5u
+meas tran z3 min v(p1db) from=206.7u to=210.5u
+meas tran z4 min v(p2db) from=206.7u to=210.5u
 let r1 = -1
 let r2 = -1
-meas tran r1 find v(p1) at=21.5u
-meas tran r2 find v(p2) at=22.5u
+meas tran r1 find v(p1) at=211.5u
+meas tran r2 find v(p2) at=212.5u
 let en_ok = (y1 lt vlo) * (y2 lt vlo) * (y3 lt vlo) * (y4 lt vlo) * (y5 lt vlo)
 let en_ok = en_ok * (z1 gt vhi) * (z2 gt vhi) * (z3 gt vhi) * (z4 gt vhi) * (r1 gt vhi) * (r2 gt vhi)
 echo "en_ok = $&en_ok"
@@ -238,8 +245,8 @@ echo "en_ok = $&en_ok"
 * current
 let i1 = 1
 let i2 = 1
-meas tran i1 avg i(vdut) from=2u to=10u
-meas tran i2 avg i(vdut) from=17u to=20u
+meas tran i1 avg i(vdut) from=3u to=199u
+meas tran i2 avg i(vdut) from=207u to=210u
 if i1 < 0
   let iavg_ua = -i1 * 1e6
   echo "iavg_ua = $&iavg_ua"
