@@ -8,6 +8,9 @@ conv256: whole bq_afe, one 256-clock conversion after the PTAT has settled
 .param t_rel=61.0u
 vrst loop_rst 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
 
+* Gear: trapezoidal ringing resolves latch decisions wrongly (design-failure notes, whole-circuit round)
+.option method=gear
+
 .control
 save v(bs) v(loop_rst) v(xafe.p1) v(xafe.p2) v(xafe.vinp) v(xafe.vinn) v(vrefp) v(vrefn)
 + v(xafe.vcm) v(xafe.xsdm.x1p) v(xafe.xsdm.x1n) v(xafe.xsdm.x2p) v(xafe.xsdm.x2n) v(xafe.chop)

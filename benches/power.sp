@@ -7,6 +7,9 @@ power: supply power of the whole bq_afe from a transient
 * loop reset released mid-P1, 30 clocks in
 vrst loop_rst 0 pwl(0 {vdd} 61.0u {vdd} 61.005u 0)
 
+* Gear: trapezoidal ringing resolves latch decisions wrongly (design-failure notes, whole-circuit round)
+.option method=gear
+
 .control
 save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(vrp_src) v(xafe.vinp) v(xafe.vinn)
 tran 10n 104.5u 0 50n
