@@ -29,11 +29,45 @@ The least DM margin is at slow transistors with low passives (53.9 deg against 5
 network capacitors are smallest there and the folding-node pole is slowest. Every row of
 OTA1 holds at every crossing run.
 
-## Comparator (cmp_dec), run 2026-12-24 about 07:55 UTC, before this round's changes
+## Comparator (cmp_dec)
 
-| corner | T | cmp_decide | cmp_delay_ns | cmp_reset | iavg_ua |
-|---|---|---|---|---|---|
-| ss_m40_198 | -40, 105 | 1 | 3.99 .. 10.16 | 1 | 0.038 |
+Run 2026-12-24, 15:53 UTC, `signoff sim signoff/crossings.toml cmp_dec --corner C --at temp=T`,
+each crossing corner at -40 and at 105 C (bq_cmp as in this round; schematic).
+
+| corner | T | decide_ok | delay_ns | rst_ok | iavg_ua | kick_dm_mv | kick_cm_mv |
+|---|---|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 1 | 11.39 | 1 | 0.031 | 1.98 | 9.70 |
+| ss_m40_162 | 105 | 1 | 4.40 | 1 | 0.032 | 2.78 | 12.82 |
+| ss_m40_198 | -40 | 1 | 10.16 | 1 | 0.038 | 2.62 | 9.98 |
+| ss_m40_198 | 105 | 1 | 3.99 | 1 | 0.041 | 3.21 | 13.54 |
+| ff_105_162 | -40 | 1 | 5.54 | 1 | 0.030 | 2.23 | 11.12 |
+| ff_105_162 | 105 | 1 | 3.09 | 1 | 0.032 | 3.04 | 14.39 |
+| ss_m40_162_rclow | -40 | 1 | 11.39 | 1 | 0.031 | 1.98 | 9.70 |
+| ss_m40_162_rclow | 105 | 1 | 4.40 | 1 | 0.032 | 2.78 | 12.82 |
+| ff_105_198_rchigh | -40 | 1 | 4.96 | 1 | 0.038 | 2.90 | 11.77 |
+| ff_105_198_rchigh | 105 | 1 | 2.94 | 1 | 0.048 | 3.35 | 15.16 |
+
+Every comparator row holds (cmp_decide, cmp_delay at most 300 ns, cmp_reset, cmp_current at
+most 0.5 uA). The passives do not enter this bench (no resistor or capacitor of the kit in
+bq_cmp), so the rclow runs repeat the ss runs.
+
+## Clock generator (clkgen) and comparator clocked by it (cmp_clk)
+
+Run 2026-12-24, 16:52 UTC (clkgen rerun 17:10 UTC for chop_ok and en_ok), `signoff sim signoff/crossings.toml clkgen --corner C --at temp=T`
+and the same for cmp_clk, each crossing corner at its own temperature, with the 62-transistor
+bq_clkgen of commit 53ccc6c.
+
+| corner | T | clkgen nonoverlap_ns | chop_toggles / clocks | chop_ok | en_ok | iavg_ua | cmp_clk hold_ok | hold_right (of 9) |
+|---|---|---|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 22.0 | 106 / 106 | 1 | 1 | 1.86 | 1 | 9 |
+| ss_m40_198 | -40 | 9.69 | 106 / 106 | 1 | 1 | 2.28 | 1 | 9 |
+| ff_105_162 | 105 | 7.6 | 106 / 106 | 1 | 1 | 1.68 | 1 | 9 |
+| ss_m40_162_rclow | -40 | 18.3 | 106 / 106 | 1 | 1 | 1.62 | 1 | 9 |
+| ff_105_198_rchigh | 105 | 6.8 | 106 / 106 | 1 | 1 | 2.50 | 1 | 9 |
+
+The gap stays at 5 ns or more and CHOP toggles on every clock at every crossing; the
+comparator clocked by the generator holds each bit. The widest gap, 22 ns at slow, cold and
+low supply, costs 2 % of a 0.95 us phase.
 
 ## Not run
 
