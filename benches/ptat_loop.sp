@@ -11,7 +11,7 @@ xl4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
 vz xdut.g xdut.ga dc 0 ac 1
 iz 0 xdut.g dc 0 ac 0
 .nodeset v(xdut.g)={vdd-1.4} v(xdut.ga)={vdd-1.4} v(xdut.x2)={vdd-1.3} v(xdut.d)={vdd-1.3}
-+ v(xdut.a)=0.68 v(xdut.b)=0.68 v(xdut.e2)=0.63 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd}
++ v(xdut.a)=0.68 v(xdut.b)=0.68 v(xdut.e2)=0.57 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd}
 + v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
 
 .control

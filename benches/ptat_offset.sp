@@ -9,7 +9,7 @@ xl2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xl3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xl4 o4 o4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.58 ps=5.58
 .nodeset v(xdut.g)={vdd-1.4} v(xdut.x2)={vdd-1.3} v(xdut.d)={vdd-1.3} v(xdut.a)=0.68 v(xdut.b)=0.68
-+ v(xdut.e2)=0.63 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
++ v(xdut.e2)=0.57 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
 
 * tight tolerances: x is about 50 mV and its intercept is read to a few uV
 .option reltol=1e-6 abstol=1e-16 vntol=1e-10
@@ -44,8 +44,11 @@ let sxy = mean((tkk - tm) * (xs - xm))
 let sxx = mean((tkk - tm) * (tkk - tm))
 let slope = sxy / sxx
 let icpt = xm - slope * tm
-let vos_uv = icpt * 1e6
+* x is (kT/q) ln 64 plus offset: the offset as the 1 : 8 dVBE of the budget is half of it
+let vos_x_uv = icpt * 1e6
+let vos_uv = vos_x_uv * ln(8) / ln(64)
 if nbad = 0
+  echo "vos_x_uv = $&vos_x_uv"
   echo "vos_uv = $&vos_uv"
 end
 .endc

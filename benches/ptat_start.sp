@@ -17,10 +17,12 @@ xl4 l4 l4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
 * transient: ramp from 0; the op below uses the DC value
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* seeds for the forced-start op only: the transient starts from all nodes at 0 V (uic),
-* as a supply ramp does, so they do not steer it
+* seeds for the forced-start op only
 .nodeset v(xdut.g)={vdd-1.4} v(xdut.x2)={vdd-1.3} v(xdut.d)={vdd-1.3} v(xdut.a)=0.68 v(xdut.b)=0.68
-+ v(xdut.e2)=0.63 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
++ v(xdut.e2)=0.57 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
+* zero start: with uic ngspice starts the transient from the nodesets, unless .ic says 0 V
+.ic v(xdut.g)=0 v(xdut.x2)=0 v(xdut.d)=0 v(xdut.a)=0 v(xdut.b)=0
++ v(xdut.e2)=0 v(xdut.t)=0 v(xdut.xs)=0 v(xdut.xsb)=0 v(xdut.vbn)=0 v(xdut.vb6)=0
 
 .control
 save i(vm1) @m.xdut.xmsg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmsg.msky130_fd_pr__nfet_01v8[ibs]

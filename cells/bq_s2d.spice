@@ -35,7 +35,7 @@ XMNAC VINN VBS na1 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 m=2 mult=2 ad=9.28 a
 XRCM VCMS vcd VSS sky130_fd_pr__res_high_po w=1 l=770
 XNCM  vcd vcd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* RL: 10 segments a side, the res_high_po segment of R1 (RL/R1 = 10/6)
+* RL: 10 segments a side, the res_high_po segment of R1 (RL/R1 = 10/12)
 XRPa VINP rp1 VSS sky130_fd_pr__res_high_po w=1 l=26.5
 XRPb rp1 rp2 VSS sky130_fd_pr__res_high_po w=1 l=26.5
 XRPc rp2 rp3 VSS sky130_fd_pr__res_high_po w=1 l=26.5
