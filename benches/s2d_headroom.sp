@@ -26,17 +26,18 @@ foreach c 0 63
   if vin < 0.1
     let nbad = nbad + 1
   end
+* stacked mirrors (bq_s2d): the top device of each stack, the one that must saturate
   let m = vector(11)
   let m[0] = @m.xdac.xmf.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xmf.msky130_fd_pr__nfet_01v8[vdsat]
   let m[1] = @m.xdac.xmco.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xmco.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let m[2] = @m.xdac.xb5.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xb5.msky130_fd_pr__nfet_01v8[vdsat]
   let m[3] = @m.xdac.xb4.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xb4.msky130_fd_pr__nfet_01v8[vdsat]
   let m[4] = @m.xdac.xb3.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xb3.msky130_fd_pr__nfet_01v8[vdsat]
-  let m[5] = abs(@m.xs2d.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs2d.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let m[5] = abs(@m.xs2d.xmp0z.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs2d.xmp0z.msky130_fd_pr__pfet_01v8[vdsat])
   let m[6] = abs(@m.xs2d.xmp0c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs2d.xmp0c.msky130_fd_pr__pfet_01v8[vdsat])
-  let m[7] = abs(@m.xs2d.xmpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs2d.xmpa.msky130_fd_pr__pfet_01v8[vdsat])
+  let m[7] = abs(@m.xs2d.xmpaz.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs2d.xmpaz.msky130_fd_pr__pfet_01v8[vdsat])
   let m[8] = abs(@m.xs2d.xmpac.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs2d.xmpac.msky130_fd_pr__pfet_01v8[vdsat])
-  let m[9] = @m.xs2d.xmna.msky130_fd_pr__nfet_01v8[vds] - @m.xs2d.xmna.msky130_fd_pr__nfet_01v8[vdsat]
+  let m[9] = @m.xs2d.xmnaz.msky130_fd_pr__nfet_01v8[vds] - @m.xs2d.xmnaz.msky130_fd_pr__nfet_01v8[vdsat]
   let m[10] = @m.xs2d.xmnac.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xs2d.xmnac.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let mm = vecmin(m)
   if mm < worst
