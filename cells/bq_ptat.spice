@@ -2,10 +2,11 @@
 .subckt bq_ptat VDD VSS IPTAT_DAC IBIAS_OTA1 IBIAS_OTA2 IBIAS_AUX
 
 * ---- dVBE core, pnp 1 : 64
-* Q1: 2 units, centre of 130
+* Q1: 3 units, centre of 195
 XQ1a VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1b VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
-* Q2: 128 units around Q1
+XQ1c VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
+* Q2: 192 units around Q1
 XQ2_000 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_001 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_002 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -134,6 +135,70 @@ XQ2_124 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_125 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_126 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_127 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_128 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_129 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_130 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_131 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_132 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_133 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_134 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_135 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_136 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_137 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_138 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_139 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_140 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_141 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_142 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_143 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_144 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_145 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_146 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_147 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_148 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_149 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_150 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_151 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_152 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_153 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_154 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_155 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_156 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_157 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_158 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_159 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_160 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_161 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_162 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_163 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_164 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_165 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_166 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_167 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_168 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_169 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_170 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_171 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_172 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_173 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_174 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_175 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_176 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_177 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_178 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_179 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_180 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_181 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_182 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_183 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_184 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_185 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_186 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_187 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_188 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_189 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_190 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_191 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * R1: 12 RL segments, 108 kohm
 XR1a B r1 VSS sky130_fd_pr__res_high_po w=1 l=26.5
@@ -207,8 +272,8 @@ XRG  GA G sky130_fd_pr__res_generic_po w=1 l=1
 * MNB: core-current sense
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * XS pull-up: lvt, rises early in the ramp
-XMSPa s1 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSPb XS VSS s1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSPa s1 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMSPb XS VSS s1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * MSD: release at about half current
 XMSD  XS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * hysteresis
