@@ -262,9 +262,9 @@ XM6E VB6 XSB VBF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XM6D VB6 XS  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIP XSB XS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN XSB XS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Miller: Cc 9.5 pF, Rz 114 kohm; PM 50 deg at least, ptat_loop
+* Miller: Cc 10.1 pF, Rz 114 kohm; PM 52 deg at least, ptat_loop
 XRZ  GA nc VSS sky130_fd_pr__res_high_po w=1 l=350
-XCC  nc X2 sky130_fd_pr__cap_mim_m3_1 w=69 l=69
+XCC  nc X2 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * gate-line tap (ptat_loop opens it)
 XRG  GA G sky130_fd_pr__res_generic_po w=1 l=1
 
