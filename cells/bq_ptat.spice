@@ -2,6 +2,8 @@
 .subckt bq_ptat VDD VSS IPTAT_DAC IBIAS_OTA1 IBIAS_OTA2 IBIAS_AUX
 
 * ---- dVBE core, pnp 1 : 64
+* output error, trimmed (PTAT): Is ratio, mirror ratio
+* not trimmed: pair, load, xti, mirror drift
 * Q1: 3 units, centre of 195
 XQ1a VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1b VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
