@@ -1,5 +1,5 @@
 * afe_board: the board around bq_afe in the whole-circuit decks (architecture, bench reference)
-* reference: Vref for mu unchanged at RL/R1 = 10/6 (0.85 V at 14/6)
+* reference: Vref for mu unchanged at RL (RL/R1 ln 64 = 10/6 ln 8; 0.85 V at 14/6 ln 8)
 .param vref={0.85*10/14}
 vdd vdd 0 {vdd}
 * reference pins: 1 kohm, 5 pF each
@@ -25,4 +25,6 @@ vchen chop_en 0 {vdd}
 xafe vdd 0 clk vrefp vrefn en chop_en t5 t4 t3 t2 t1 t0 loop_rst bs bq_afe
 * operating point seeded on the running state
 .nodeset v(xafe.xptat.g)={vdd-1.4} v(xafe.xptat.x2)={vdd-1.3} v(xafe.xptat.d)={vdd-1.3}
-+ v(xafe.xptat.a)=0.68 v(xafe.xptat.b)=0.68 v(xafe.xsdm.xota1.cmc)=0.6 v(xafe.xsdm.xota2.cmc)=0.6
++ v(xafe.xptat.a)=0.68 v(xafe.xptat.b)=0.68 v(xafe.xptat.e2)=0.57 v(xafe.xptat.t)=0.15
++ v(xafe.xptat.xs)=0 v(xafe.xptat.xsb)={vdd} v(xafe.xptat.vbn)=0.6 v(xafe.xptat.vb6)=0.6
++ v(xafe.xsdm.xota1.cmc)=0.6 v(xafe.xsdm.xota2.cmc)=0.6

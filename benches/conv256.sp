@@ -10,6 +10,8 @@ vrst loop_rst 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+5n} 0)
 
 * Gear: trapezoidal ringing resolves latch decisions wrongly (design-failure notes, whole-circuit round)
 .option method=gear
+* KLU: sparse solver, same equations (balance_error 0.7315 against 0.7320 at tt, 27 C)
+.option klu
 
 .control
 save v(bs) v(loop_rst) v(xafe.p1) v(xafe.p2) v(xafe.vinp) v(xafe.vinn) v(vrefp) v(vrefn)

@@ -31,7 +31,7 @@ The conversion, as bq_sdm defines it:
   integration 0's on, whose CHOP level (read at P1's middle) is off a logic level or equals
   the one before (design review R16);
 - with --temp (a whole-circuit conversion at code 32): temp_read_c, the temperature that
-  the untrimmed design constant reads from vin: Vin = 4 (RL/R1) (k/q) ln 8 T at code 32.
+  the untrimmed design constant reads from vin: Vin = 4 (RL/R1) (k/q) ln 64 T at code 32.
 A figure is printed only when everything it needs was found. Missing or malformed data
 (no file, wrong columns, no reset edge, too few decisions) ends the script non-zero; a bit
 off a logic level or an input that still moves leaves count_error and balance_error out
@@ -45,7 +45,8 @@ import numpy as np
 COLS = ["bs", "loop_rst", "p1", "p2", "vinp", "vinn", "vrefp", "vrefn", "vcm",
         "x1p", "x1n", "x2p", "x2n"]
 A1 = 0.25            # Cs1/Cf1 of bq_sdm
-RL_R1 = 10 / 6       # bq_s2d RL segments over bq_ptat R1 segments
+RL_R1 = 10 / 12      # bq_s2d RL segments over bq_ptat R1 segments
+LN_N = np.log(64)    # bq_ptat Q2 : Q1 area ratio, 192 : 3 units
 SETTLED = 20e-9      # read a settled value this long before P2 falls
 
 
@@ -161,7 +162,7 @@ def main():
     print(f"mu = {vin / vref:.6f}")
     if want_temp:
         k_q = 1.380649e-23 / 1.602176634e-19
-        t_read = vin / (4 * RL_R1 * k_q * np.log(8)) - 273.15
+        t_read = vin / (4 * RL_R1 * k_q * LN_N) - 273.15
         print(f"temp_read_c = {t_read:.3f}")
     # a circuit that fails these prints its other figures but no count_error (the row
     # then has no value and fails); the run itself is sound, so the exit code stays 0

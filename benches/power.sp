@@ -9,6 +9,8 @@ vrst loop_rst 0 pwl(0 {vdd} 61.0u {vdd} 61.005u 0)
 
 * Gear: trapezoidal ringing resolves latch decisions wrongly (design-failure notes, whole-circuit round)
 .option method=gear
+* KLU: sparse solver, same equations (balance_error 0.7315 against 0.7320 at tt, 27 C)
+.option klu
 
 .control
 save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(vrp_src) v(xafe.vinp) v(xafe.vinn)

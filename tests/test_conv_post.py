@@ -77,8 +77,8 @@ def test_temperature_read_follows_the_design_constant(tmp_path):
                        capture_output=True, text=True, env=env)
     assert p.returncode == 0, p.stdout
     t = float(p.stdout.split("temp_read_c = ")[1].split()[0])
-    # vin = 4 (RL/R1) (k/q) ln 8 T with RL/R1 = 10/6
-    assert t == pytest.approx(0.6 * 0.85 / (4 * 10 / 6 * 8.617333e-5 * 2.0794415) - 273.15, abs=0.01)
+    # vin = 4 (RL/R1) (k/q) ln 64 T with RL/R1 = 10/12
+    assert t == pytest.approx(0.6 * 0.85 / (4 * 10 / 12 * 8.617333e-5 * 4.1588831) - 273.15, abs=0.01)
 
 
 @pytest.mark.parametrize("mu", [0.42, 0.8])
