@@ -232,9 +232,54 @@ during P2. The same deck with `.option method=gear`, and with `.option trtol=1`,
 all 12 decisions of 62 .. 86 us with the sign of x2 and no high side dipped below 1.97 V at
 any reset edge. The decisions were wrong in the simulation, not in the circuit: the latch
 regenerates in about 1 ns and the trapezoidal rule stepped over it with 0.4 ns steps and
-let it ring. The kickback into OTA2 seen at the decision (about 20 mV differential) is
-absorbed by OTA2's loop within P1 and leaves no charge on Cf2.
+let it ring. The disturbance of OTA2's output at P1's rising edge (the comparator's kickback and
+the phase switching together: 9 .. 33 mV differential, about 155 mV common mode in the Gear
+run) is gone 300 ns later: x2 returns to its value before the edge within 0.01 mV at each
+of the 12 decisions, so it moves no charge on Cf2.
 Cost: with the clock generator as built, Gear took a 101 us slice at tt from 136 s to
 258 s (83 k Newton iterations against 49 k); with ideal phase sources it took 58 s against
 57 s. The clock generator's switching, not the modulator, is what Gear makes dear.
 Fix: see the next note (a leaner clock generator), then the whole-circuit decks run Gear.
+
+## The clock generator set the whole circuit's cost, and its divider flipped in one step
+Cause: bq_clkgen was 182 of the whole circuit's 589 transistors, each node switching every
+clock; a 101 us slice of conv256 at tt took 136 s with it and 57 s with ideal phase sources.
+Its chopper divider's slave latch flipped 12 times in 200 us of the cell alone at tt while its
+window was closed, each inside one accepted step of 0.34 .. 0.57 ns just after the clock's
+breakpoint: with storage nodes of a few fF both states satisfy the step's equations, Newton
+took the other one and the truncation test at trtol 7 accepted it.
+Attempts on the way (gap stage, each at ff_hot): nor4_1 into 350 fF, 4.39 ns; nand4_1 slow
+fall into 350 fF, 1.7 ns and CHOP crossing after P1; nor3_1 into 350 fF, 3.64 ns; nor2_1 with
+nand2 gating into 548 fF, 3.84 ns; one shared delayed clock, -0.2 .. 0.4 ns.
+Fix: 62 transistors: a nor3_1 a phase (clock, EN, the other phase's D) into 518 fF of MIM sets
+the gap (5.43 ns at ff_hot, 105 C; 22.0 ns at ss_cold, -40 C), a chain of four inv_1 gives B,
+phase, DB and D in order; the divider's master is dynamic (einvp_1 on 50 fF, one solution at
+every instant) and its slave (mux2i_1) carries 200 fF, about 2 ns of slew, so no sub-ns step
+can carry it across. The slice now takes 51.6 s against 43.6 s with ideal sources, and CHOP
+toggles on every clock in the clkgen bench (106 of 106), which now runs at the default
+tolerance. The bench gives chop_ok = 0 on the old cell (102 and 90 of 106 toggles).
+Still open: at ff, -40 C the slice takes 142 s, with 9.3 Newton iterations a step against
+5.7 elsewhere; halving the gap capacitors changed nothing, the cause is not found.
+
+## PTAT offset and supply (bq_ptat, bq_s2d)
+- ptat_start began from a pre-charged core: with uic, ngspice takes the nodesets as the
+  initial state; from zero the first cut settled in up to 59.7 us (ss_cold, 105 C). Fix:
+  .ic at 0 V in the deck.
+- pfet_01v8_lvt W 0.42 L 20 stops Newton at -40 C; ptat_offset then used a transient
+  operating point 40 mV off balance and printed a false 65 mV intercept. Fix: W 0.5,
+  temperature sweeps outward from 27 C, and a balance check that withholds the figure.
+- chain_supply took three separate operating points, and at -40 C the DAC's fold landed on
+  another solution at 1.98 V (+3 %). Fix: one DC sweep of VDD.
+- The offset attempts, in order: a 1 : 64 core alone, 211 uV (the output mirror's drift is a
+  gain drift and does not shrink with dVBE); a degenerated lvt mirror, 125 .. 130 uV but up
+  to 102 us of settling (amplifier bias from VDD, unity gain 9.6 .. 46 kHz over corners); bias
+  from the core, settling 52 us but stage 1 out of headroom at 1.62 V, -40 C (chain_supply
+  0.24 .. 0.79 %), mended by doubling the load and M5; a start-up that engaged only above
+  1.5 V, mended by an lvt pull-up and a stronger MS1; an lvt load left the start-up half on
+  at ff_hot, 105 C and was dropped; 3 : 192 units, 137 to 116 uV; Cc 9.5 pF gave 42.9 deg at
+  the ss_m40_162_rclow crossing, 10.1 pF gives 45.2 deg.
+- The S2D's longer mirrors (three series L 20 devices a branch) rang its IIN loop (40 %
+  overshoot on a 10 % step). Fix: 200 kohm in series with its compensation capacitor; 7.3 %.
+- Cost: bq_ptat now draws 6.45 uA of its own at tt (architecture: 3.0 uA). Halving stage 2
+  gave 44.5 deg and chain_supply on the other solution branch; a three-device pull-up gave
+  ptat_settle 52.8 us. Pending as ptat_current.
