@@ -69,9 +69,26 @@ The gap stays at 5 ns or more and CHOP toggles on every clock at every crossing;
 comparator clocked by the generator holds each bit. The widest gap, 22 ns at slow, cold and
 low supply, costs 2 % of a 0.95 us phase.
 
+## PTAT, DAC and S2D (ptat_start, ptat_loop, dac_gain, s2d_headroom, chain_supply)
+
+Run 2026-12-24, 16:33 .. 16:48 UTC, `signoff sim signoff/crossings.toml BENCH --corner C --at
+temp=T --samples 0`, each crossing corner at its own temperature, with the 1 : 64 PTAT core
+and the S2D's L 20 stacks of this round (ptat_start from a zero start).
+
+| corner | T | ptat_start settle_us | ptat_loop pm_deg | dac_gain err % | s2d_headroom mV | chain_supply % |
+|---|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 38.85 | 58.2 | 0.0934 | 86.0 | 0.0143 |
+| ss_m40_198 | -40 | 37.25 | 60.7 | 0.0728 | 85.8 | (one sweep with ss_m40_162) |
+| ff_105_162 | 105 | 45.73 | 57.8 | 0.0271 | 79.5 | 0.0259 |
+| ss_m40_162_rclow | -40 | 41.05 | 45.2 | 0.0934 | 77.0 | 0.0118 |
+| ff_105_198_rchigh | 105 | 44.04 | 65.6 | 0.0354 | 86.8 | 0.0187 |
+
+Every block works at every crossing and every row holds; the PTAT loop's margin is thinnest
+with slow transistors and low passives (45.2 deg against 45), which sized Cc (10.1 pF; 9.5 pF
+gave 42.9 deg there).
+
 ## Not run
 
-The shortest benches of bq_ptat (ptat_loop, ptat_start), bq_dac (dac_gain), bq_s2d
-(s2d_headroom), bq_ota2 (ota2_loop), bq_clkgen (clkgen) and the comparator's new cmp_clk
-were not run at the crossing corners in this round; the pending list holds it
+The shortest benches of bq_ota2 (ota2_loop) and bq_sdm (sdm_swing) were not run at the
+crossing corners after this round's changes; the pending list holds it
 (crossings_incomplete).
