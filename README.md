@@ -3,7 +3,7 @@
 bisque-sense is a hard temperature-to-digital macro for a SKY130 (sky130A, 1.8 V devices)
 optical-link transceiver: link firmware reads the die temperature from it to retune laser
 bias and correct oscillator drift. A self-biased PTAT generator (delta-VBE of pnp_05v5
-devices at 1 : 8 across res_high_po) feeds a 6-bit gain-trim current DAC and a
+devices at 1 : 64, 3 : 192 units, across res_high_po) feeds a 6-bit gain-trim current DAC and a
 resistor-loaded single-to-differential stage; a second-order switched-capacitor
 sigma-delta modulator with a chopped first OTA converts that PTAT voltage against a bench
 reference, and its ones are counted over 256 or 4096 clocks of a 500 kHz clock. The
@@ -19,7 +19,7 @@ are the next issue's (signoff/pending lists them).
  VDD ─┬───────────────────────────────────────────────────────────────────────────────┐
       │                                                                               │
   bq_ptat ──IPTAT 1 uA──> bq_dac ──Idac = 2 (0.92 + 0.0025 TRIM) IPTAT──> bq_s2d      │
-  dVBE/R1, 1 : 8 pnp        6-bit gain trim          ±Idac into RL = 90 kohm          │
+  dVBE/R1, 1 : 64 pnp       6-bit gain trim          ±Idac into RL = 90 kohm          │
   NMOS loop amp, start-up  IBAUX 0.5 uA ─> VCMS     VINP/VINN (0.36 V at 27 C)        │
       │ IB1 1 uA, IB2 0.5 uA                               │                          │
       └────────────────────────────────────┐                ▼                          │

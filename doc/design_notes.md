@@ -13,7 +13,25 @@ its own switched-capacitor CMFB and no chopper (integrator 2's offset and 1/f no
 
 ## bq_ptat.spice
 
-Ports: VDD, VSS; outputs source current from PMOS mirror drains INTO each consumer's NMOS diode (pin about 0.7 V): IPTAT_DAC 1.0 uA, IBIAS_OTA1 1.0 uA, IBIAS_OTA2 0.5 uA, IBIAS_AUX 0.5 uA at 27 C, all PTAT (I = dVBE/R1, about +0.33 %/K). Core: the loop amplifier forces V(A) = V(B), so I R1 = VT ln 8 with Q1 : Q2 = 1 : 8. Kit facts that set the topology (gm/ID tables, sizing/tables): pfet_01v8 needs VSG 1.43 V at gm/ID 5 (tt) and 1.54 V (ss_cold), so G sits at 0.2 .. 0.6 V and no PMOS diode can feed an NMOS-input stage; the amplifier therefore drives G from a second, common-source stage. Supply current at 1.8 V, 27 C (op): 8.5 uA of which 3.1 uA are the outputs.
+Ports: VDD, VSS; outputs source current from PMOS mirror drains into each consumer's NMOS
+diode: IPTAT_DAC 1.0 uA, IBIAS_OTA1 1.0 uA, IBIAS_OTA2 0.5 uA, IBIAS_AUX 0.5 uA at 27 C, all
+PTAT. Core: the loop amplifier forces V(A) = V(B), so I R1 = VT ln 64 with Q1 : Q2 = 3 : 192
+pnp_05v5 units and R1 = 12 res_high_po segments (about 108 kohm): 1 uA at 27 C.
+
+The additive offsets in series with dVBE (input pair, load, the pnp's xti) count relative to
+dVBE, so a 1 : 64 core halves them against 1 : 8 at the same current. Vin = 4 g (RL/R1)
+(kT/q) ln 64 with RL/R1 = 10/12 equals the former 10/6 ln 8, so nothing downstream changes.
+In this kit the pnp mismatch is a per-unit Is draw (0.216 %) with xti = 5 (1 + mm), about a
+272 uV intercept per unit; 3 : 192 units bring it to about 80 uV on the error budget's
+scale. An output-mirror ratio error S dVt multiplies x; with a PTAT current S = gm/ID falls
+as about T^-1.25, so the product is nearly a constant offset. Degenerating the mirror (RD/R1 =
+4.67) makes S = 1/(I R + n VT); the lvt devices leave 0.39 .. 0.63 V across RD. Biasing the
+amplifier from the core (a PTAT current) keeps gm1 = I/(n VT) flat over temperature. Its
+positive local loop (G to PBF to M6) is far below the main loop at DC and limited by 1/gm5
+above the dominant pole; a DC solver can still find an unbalanced point at -40 C, and a
+transient started there returns to the right point. Supply current at 1.8 V, 27 C: 6.45 uA
+(core 2.0, stage 2 2.29, tail 0.99, start-up pull-up 0.69, start-up sense 0.25, amplifier
+bias 0.20), against the architecture's 3.0 uA (pending as ptat_current).
 
 ## bq_sdm.spice
 
@@ -45,7 +63,7 @@ The loop is opened at the gate-line tap XRG (amplifier output GA to mirror gates
 
 ## ptat_offset.sp
 
-At each temperature (changed inside the run, so the sample's mismatch is kept): R1(T) = the core resistor's own value, voltage over current of its segment chain, x(T)  = IPTAT_DAC(T) * R1(T). R1's TC drops out of x; the loop's offset and the output mirror's ratio error remain. An ideal core gives x = (k/q) ln 8 * T; vos_uv = intercept of the least-squares line x(T) = a + b T (T in kelvin), in uV. Each op must be the running state (start-up released, XS below 0.2 V, and IPTAT_DAC above 0.3 uA), or no vos_uv is printed.
+At each temperature (changed inside the run, so the sample's mismatch is kept): R1(T) = the core resistor's own value, voltage over current of its segment chain, x(T)  = IPTAT_DAC(T) * R1(T). R1's TC drops out of x; the loop's offset and the output mirror's ratio error remain. An ideal core gives x = (k/q) ln 64 * T; vos_x_uv = intercept of the least-squares line x(T) = a + b T (T in kelvin), in uV, and vos_uv = vos_x_uv ln 8 / ln 64, on the error budget's scale (179.2 uV/K, a 1 : 8 dVBE). Temperatures are swept outward from 27 C, and no figure is printed if the amplifier's inputs differ by more than 2 mV. Each op must be the running state (start-up released, XS below 0.2 V, and IPTAT_DAC above 0.3 uA), or no vos_uv is printed.
 
 ## ptat_start.sp
 
@@ -89,23 +107,38 @@ the whole area and the corner shift is the same for every branch.
 
 ## bq_s2d.spice
 
-Self-cascoded mirrors need no extra bias. RL of 10 segments (RL/R1 = 10/6, Vref scaled to
-0.85 V x 10/14 = 0.607 V so that mu is unchanged) leaves at least 80 mV of VDS - VDsat at
+Its offset is the mirrors' ratio drift. There is no headroom to degenerate them (75 mV of
+margin), so area comes from length: each mirror branch is three series L 20 devices at the
+same W/L (nine times the area), each checked at its top device. The extra gate capacitance put
+the follower pole near the IIN loop's pole; 200 kohm (RCN) in series with its capacitor adds
+a zero that damps it (overshoot 7.3 % at most on a 10 % step).
+
+Self-cascoded mirrors need no extra bias. RL of 10 segments (RL/R1 = 10/12 with the 1 : 64 core, the same
+Vin as 10/6 with 1 : 8; Vref scaled to 0.85 V x 10/14 = 0.607 V so that mu is unchanged) leaves at least 80 mV of VDS - VDsat at
 1.62 V, 105 C, code 63. VCMS = a diode plus IBAUX times one res_high_po resistor stays near
 0.72 V over supply and temperature, between the NMOS stack's floor and the PMOS stack's
 ceiling; the modulator's bottom-plate sampling takes only the differential input, so its own
 VCM may differ.
 
-## bq_clkgen.spice (delay line)
+## bq_clkgen.spice
 
-The gap between the phase groups is the line's delay T less the lag T1; its least value is on
-falling line edges at ff_hot, -40 C, low capacitor corner (stage_fall_ns 1.61, rise 2.24, in
-sizing/tables/delays_clkgen.csv). Four 350 fF stages give 5.65 ns there, 9.7 ns at tt and
-18 ns at ss_cold; the 200 fF lag stage gives 1.07 to 3.25 ns. For a given gap the capacitors'
-supply current is 2 I_drive D f however many stages it is split over, so fewer, larger stages
-cost the same current and far fewer simulator edges. The chopper divider is two latches open
-in disjoint windows (master in P2, slave from the flop tap to the line's end, in the gap
-before P1).
+Each phase is enabled by a nor3_1 of the clock, EN and the other phase's D signal. Its output
+carries 518 fF of MIM, sized from nor3_1's rise of 11.8 ns/pF at ff_100C_1v95 (6.1 ns): the slow
+rise through the three series pfets is the gap, the fall through the parallel nfets ends a
+phase at once. A phase starts only after the other phase's D signal has fallen, so the gap
+counts from the last edge of the other group whatever the chain's delay. A chain of four
+inv_1 (B, phase, DB, D; 0.4 ns a 100 fF stage at ff) switches in order on both edges, so on
+turn-off the top-plate pmos goes first and the bottom-plate nmos last, and P1D falls two stages
+(1.4 ns at ff) after P1. For the same delay a weak stack needs a third of the capacitor of a
+full-overdrive stage; within the 3 uA budget that is the only choice, at the price of a 4 to 1
+spread of the gap between ss_cold, -40 C (22.0 ns) and ff_hot (5.43 ns).
+
+The chopper divider's master (einvp_1 on 50 fF) is driven only during P2 and floats otherwise,
+so it has one solution at every instant. The slave (mux2i_1) loads the master in the window
+CLK and EN and not P2D, which opens two stages after P2 falls and closes when CLK falls, a
+whole gap before P2 rises again. Its state node carries 200 fF, about 2 ns of slew at
+ff_n40C_1v95 (10.1 ns/pF), so a step of under a nanosecond after a clock breakpoint cannot
+flip it, which is what broke the earlier latches. CHOP_EN low forces CHOPB high and CHOP low.
 
 ## bq_sdm.spice (VCM)
 
