@@ -83,7 +83,11 @@ Severity: *high*, the converter misses a row of the specification or converts wr
    * - R10
      - One whole-circuit run took 65 to over 90 minutes; CI took 100 of its 120 minutes.
      - high
-     - DAC branches as single fingered devices; a short delay line of slow cells.
+     - DAC branches as single fingered devices; a 62-transistor clock generator (the
+       182-transistor one with its delay line made a 101 us slice 2.4 times slower than
+       ideal phase sources); the whole-circuit decks integrate by Gear with the KLU solver,
+       judged on balance_error at tt, 27 C (0.7368 trapezoidal, 0.7320 Gear, 0.7315 Gear
+       and KLU; runs of 2026-12-24).
      - README's run table (each whole-circuit run's wall time); .ci/run prints its wall time;
        conv256's ``minutes = 15`` fails a longer run.
    * - R11
@@ -107,8 +111,12 @@ Severity: *high*, the converter misses a row of the specification or converts wr
    * - R14
      - A decision off a logic level near x2 = 0 (sdm_swing at ff_hot, and whole-circuit runs).
      - high
-     - mended at its cause in the comparator's reset and SR latch or the clock order (bq_cmp,
-       bq_clkgen).
+     - the cause was the simulator, not the circuit: the same deck at ff_hot, 105 C resolved
+       x2 = -32.8 mV as a one and +21.0 mV as a zero at the default trapezoidal rule, and
+       every decision with the sign of x2 under Gear and under trtol = 1; the latch's high
+       side dipped at the reset edge only in the trapezoidal run. The whole-circuit decks
+       integrate by Gear (R10); sdm_swing already did (design-failure notes, whole-circuit
+       round).
      - the comparator bench clocked by bq_clkgen with an input stepping across zero at the
        reset edge (project row, every corner); conv_post's ``bad_bits`` voids count_error.
    * - R15
@@ -120,7 +128,10 @@ Severity: *high*, the converter misses a row of the specification or converts wr
    * - R16
      - A stalled chopper leaves OTA1's offset in the count with nothing to show it.
      - medium
-     - conv256 counts the clocks on which CHOP did not toggle.
+     - conv256 counts the clocks on which CHOP did not toggle; the divider flipped within
+       one sub-ns step of a few-fF latch node, mended with a dynamic master and a slave
+       node of 200 fF (bq_clkgen); the clkgen bench runs at the default tolerance and checks
+       CHOP on each of 106 clocks.
      - project row ``chop_missing`` = 0 (conv256, every corner, -40 and 105 C);
        tests/test_conv_post.py plants a stalled clock.
    * - R17
