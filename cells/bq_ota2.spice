@@ -57,13 +57,16 @@ xm5b OUTP VBP2 FB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.5
 xm7a OUTN VBN2 DA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm7b OUTP VBN2 DB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- NMOS sinks on CMC: 3 NMOS units a side (0.375 uA), the unit of the IBIAS diode
+* ---- NMOS sinks on CMC: 4 NMOS units a side, the unit of the IBIAS diode
+* 3 units left CMC 16 mV above IBIAS (tt, in bq_sdm): output CM 16 mV above VCMO
 xm9a_0 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm9a_1 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm9a_2 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9a_3 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm9b_0 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm9b_1 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm9b_2 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm9b_3 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- bias
 * IBIAS diode: 4 NMOS units (0.5 uA)
