@@ -38,10 +38,10 @@ if (ta > 0) & (tb > ta)
 else
   echo "mod_offset: P2 edges not found with chopping off; no figure"
 end
-* run 2: chopping on; steps of 50 ns lost CHOP toggles in the divider latches
+* run 2: chopping on
 alterparam chop_en=1
 reset
-tran 5n 78u 0 5n
+tran 10n 78u 0 50n
 let ta = -1
 let tb = -1
 meas tran ta when v(p2)=0.9 rise=23

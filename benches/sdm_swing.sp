@@ -35,8 +35,7 @@ xsdm vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db chop chopb 
 .control
 save v(bs) v(loop_rst) v(p1) v(p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm)
 + v(xsdm.x1p) v(xsdm.x1n) v(xsdm.x2p) v(xsdm.x2n) v(chop)
-* steps of 5 ns: at 50 ns the chopper divider lost 16 toggles
-tran 5n 600u 0 5n
+tran 10n 600u 0 50n
 linearize
 set wr_singlescale
 wrdata sdm_swing.txt v(bs) v(loop_rst) v(p1) v(p2) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm)

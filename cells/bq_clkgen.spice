@@ -30,14 +30,17 @@ xcmp  P1B  VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__inv_1
 * window: CLK and EN high, P2D low
 xw ckb enb P2D VSS VSS VDD VDD win sky130_fd_sc_hd__nor3_1
 * master: dynamic, driven during P2
-xm CHOPB P2 VSS VSS VDD VDD m sky130_fd_sc_hd__einvp_1
+xm nb P2 VSS VSS VDD VDD m sky130_fd_sc_hd__einvp_1
 * 50 fF: holds m through the window
 xcm m VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 * slave: mux latch, loads m in the window
-xs CHOPB m win VSS VSS VDD VDD s sky130_fd_sc_hd__mux2i_1
+xs nb m win VSS VSS VDD VDD s sky130_fd_sc_hd__mux2i_1
 * 200 fF: mux2i_1 rise 10.1 ns/pF at ff_n40C_1v95, 2 ns
 xcs s VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * outputs; CHOP_EN low holds CHOP low
-xy s CHOP_EN VSS VSS VDD VDD CHOPB sky130_fd_sc_hd__nand2_1
-xo CHOPB VSS VSS VDD VDD CHOP sky130_fd_sc_hd__inv_1
+xy s CHOP_EN VSS VSS VDD VDD nb sky130_fd_sc_hd__nand2_1
+xa nb VSS VSS VDD VDD na sky130_fd_sc_hd__inv_1
+* break before make: CHOP and CHOPB never high together (both high floats OTA1's folding nodes)
+xo nb CHOPB VSS VSS VDD VDD CHOP sky130_fd_sc_hd__nor2_1
+xob na CHOP VSS VSS VDD VDD CHOPB sky130_fd_sc_hd__nor2_1
 .ends bq_clkgen
