@@ -87,8 +87,27 @@ Every block works at every crossing and every row holds; the PTAT loop's margin 
 with slow transistors and low passives (45.2 deg against 45), which sized Cc (10.1 pF; 9.5 pF
 gave 42.9 deg there).
 
+## OTA2 (ota2_loop), after its fourth sink unit
+
+Run 2026-12-24, 18:48 UTC, `signoff sim signoff/crossings.toml ota2_loop --corner C --at temp=T`,
+each crossing corner at its own temperature.
+
+| corner | T | dc_gain_db | pm_dm_deg | pm_cm_deg | tau_ns |
+|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 76.78 | 77.75 | 93.90 | 27.46 |
+| ss_m40_198 | -40 | 76.26 | 80.05 | 94.90 | 27.21 |
+| ff_105_162 | 105 | 74.42 | 78.43 | 91.48 | 16.66 |
+| ss_m40_162_rclow | -40 | no figure | | | |
+| ff_105_198_rchigh | 105 | 77.75 | 80.29 | 90.94 | 20.14 |
+
+At ss_m40_162_rclow the bench printed no figure: its common-mode loop broken at the pin in
+P2 peaked at 0.09 dB with no unity crossing inside the 1 Hz .. 1 GHz sweep (the operating
+point took gmin stepping there), and the deck withholds every figure then. Whether the
+common-mode loop or the operating point is at fault was not found in this round; the pending
+list holds it (crossings_incomplete).
+
 ## Not run
 
-The shortest benches of bq_ota2 (ota2_loop) and bq_sdm (sdm_swing) were not run at the
-crossing corners after this round's changes; the pending list holds it
-(crossings_incomplete).
+The shortest bench of bq_sdm (sdm_swing) was not run at the crossing corners after this
+round's changes, and OTA2's loops at ss_m40_162_rclow gave no figure (above); the pending list
+holds both (crossings_incomplete).

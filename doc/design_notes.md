@@ -11,6 +11,12 @@ Ports: VDD VSS INP INN CLK RST Q QB INP, INN  differential input (OTA2's outputs
 
 its own switched-capacitor CMFB and no chopper (integrator 2's offset and 1/f noise reach the input divided by integrator 1's gain: first-order shaped). Ports VDD VSS      supply (1.62 .. 1.98 V) and ground INP INN      inputs (integrator 2's summing nodes); input CM 0.70 .. 0.85 V at 1.62 V, 0.80 V nominal (the same VCMI as bq_ota1) OUTP OUTN    outputs to the comparator, CM at VCMO, +-0.2 V a side IBIAS        bias: 0.5 uA at 27 C (PTAT) sourced INTO this pin, into the NMOS diode mnb (pin at about 0.55 .. 0.67 V); also the CMFB's reference VB VCMO         output CM reference (about 0.8 V) P1 P2 P1B P2B  clocks: Cs across output and CMC on P1, refreshed to VCMO - VB on P2 Current at 27 C: 3.25 uA from VDD including the 0.5 uA into IBIAS (budget 3.5 uA): core 2 x 1.125 uA, bias branches 0.25 + 0.125 + 0.125 uA. Sizing: the same current densities as bq_ota1 (so the same gm/ID, VGS and VDS, from the same table figures), at half the width: every mirror is built of equal unit devices, separate instances. Where half the width would fall below the minimum (0.42 um), the length doubles by two devices in series. The input pair follows bq_ota1's choice (NMOS, from the ss_cold table).
 
+
+The sinks are four units a side against the IBIAS diode's four. At the modulator's operating
+point they carry more than the nominal 0.375 uA: with three units CMC sat 16 mV above IBIAS, so
+the switched-capacitor CMFB held the outputs 16 mV above VCMO. With four, CMC sits within 1 mV
+of IBIAS at tt and 16 to 20 mV above it at ss_cold, -40 C; currents, gain and margins are
+unchanged.
 ## bq_ptat.spice
 
 Ports: VDD, VSS; outputs source current from PMOS mirror drains into each consumer's NMOS
@@ -93,6 +99,11 @@ Same set-up as dac_gain (ideal 1 uA into IIN; IOUT into bq_s2d's input through a
 
 bq_sdm clocked by bq_clkgen; VINP = VINN = VCM, VREFP = VREFN (no reference charge) Vos = (x1[k0 + 32] - x1[k0]) / (32 a1), x1 read 20 ns before P2 rises run 1 CHOP_EN low, run 2 high, same mismatch sample
 
+
+LOOP_RST is held for 20 clocks so that the CMFB loops have settled and the summing nodes start
+at VCM. x1 is read 20 ns before P2 rises, at the 23rd and 39th rising edges: 16 clocks, whole
+chop periods, the same chop state at both ends; the deck counts the clocks of the window on
+which CHOP did not toggle (chop_missing_on).
 ## bq_dac.spice
 
 With L ≤ 20 um (the longest the kit's models reach), one strong-inversion device cannot
@@ -139,6 +150,9 @@ CLK and EN and not P2D, which opens two stages after P2 falls and closes when CL
 whole gap before P2 rises again. Its state node carries 200 fF, about 2 ns of slew at
 ff_n40C_1v95 (10.1 ns/pF), so a step of under a nanosecond after a clock breakpoint cannot
 flip it, which is what broke the earlier latches. CHOP_EN low forces CHOPB high and CHOP low.
+CHOP and CHOPB come from two cross-coupled nor2_1, so they are never high together: with both
+high for a gate delay OTA1's folding-node chopper floats, which raised the chopped offset's
+mean from +642 uV to +1950 uV.
 
 ## bq_sdm.spice (VCM)
 

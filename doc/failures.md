@@ -283,3 +283,24 @@ Still open: at ff, -40 C the slice takes 142 s, with 9.3 Newton iterations a ste
 - Cost: bq_ptat now draws 6.45 uA of its own at tt (architecture: 3.0 uA). Halving stage 2
   gave 44.5 deg and chain_supply on the other solution branch; a three-device pull-up gave
   ptat_settle 52.8 us. Pending as ptat_current.
+
+## The chopped modulator offset (bq_sdm, bq_ota1, bq_clkgen)
+- mod_offset released the loop reset at 7 us, while OTA1's output common mode was still
+  0.3 .. 0.7 V below VCM; the floating summing nodes followed it through Cf1 and stayed at
+  1.05 V. Fix: LOOP_RST held 20 clocks (summing nodes at 0.795 V), and a 16-clock window
+  of whole chop periods read in the same chop state at both ends.
+- bq_ota2's output common mode sat 16 mV above VCMO (CMC 15.7 mV above IBIAS at tt): three
+  sink units a side against the IBIAS diode's four. Fix: four units; 0.4 mV at tt.
+- Attempts on mod_offset_on_sigma (runs on sample 2 with ideal CHOP edges, baseline 720 uV,
+  old clock generator): bench mended as above, 1311 to 861 uV over 20 samples; OTA1's input
+  chopper W 2 to 0.42 um in the extracted netlist, 785 uV (channel charge is not the
+  mechanism); CHOP and CHOPB both low for 2 ns at each swap, 534 uV, both high for 2 ns,
+  1935 uV (the folding-node chopper then floats). With ideal OTA1 input choppers the offset
+  falls to 254 uV; ideal folding and sink choppers or ideal summing-node switches change
+  nothing. About 470 uV is the input chopper's swap, about 260 uV is not chopped (cause
+  not found).
+- On the new clock generator CHOPB was a nand2 and CHOP an inverter after it, so at every
+  other swap both were high for a gate delay: 20 samples at tt gave 386 uV sigma and a mean
+  of +1950 uV. Fix: CHOP and CHOPB from two cross-coupled nor2_1 (break before make):
+  272 uV sigma, mean +642 uV (`signoff sim signoff/bisque.toml mod_offset --corner tt
+  --samples 20`, 2026-12-24 18:40 UTC). Still 2.7 times the 100 uV line; pending.
