@@ -304,3 +304,16 @@ Still open: at ff, -40 C the slice takes 142 s, with 9.3 Newton iterations a ste
   of +1950 uV. Fix: CHOP and CHOPB from two cross-coupled nor2_1 (break before make):
   272 uV sigma, mean +642 uV (`signoff sim signoff/bisque.toml mod_offset --corner tt
   --samples 20`, 2026-12-24 18:40 UTC). Still 2.7 times the 100 uV line; pending.
+
+## conv256 at ff_hot, -40 C runs out of its 15 minutes under CI's load
+Cause: at ff, -40 C a 101 us slice needs 98.8 k Newton iterations against 36 k at tt (8.2
+a step against 5); with ideal phase sources it still needs 60.7 k, and the modulator alone
+(ideal front end and phases) 61.7 k, of which the comparator is about 9 k. The clock
+generator's share at that corner (38 k) is mostly its phase chains driving the switches,
+not the divider (3 k). In signoff sim the run took 12.0 and 13.5 minutes; in the clean-clone
+CI run of 2026-12-24 18:58 UTC, with eight heavy runs side by side, conv256 at tt took
+10.1 minutes and the ff_hot, -40 C run hit its 15-minute limit.
+Tried: a 200 ns step cap (4 % fewer iterations, not kept); the PTAT's 195 pnp units as two
+instances of m = 3 and m = 192 (11 % faster side by side, not kept: the architecture keeps
+the pnp units as separate instances).
+Fix: none yet; count256_error and chop_missing at that point are pending.
