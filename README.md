@@ -45,9 +45,13 @@ signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone,
 an empty HOME, this machine (8 cores), started 2026-12-24 18:58 UTC; wall time 1744 s
 (29 minutes). That run ended SIGNOFF FAIL on one point only: conv256 at ff_hot, -40 C did not
 finish within its 15-minute limit, so count256_error and chop_missing had no value there
-(both met at the other five points). Both rows now stand in signoff/pending with that
-reason; a second clean-clone run was started at 19:30 UTC with that list (its outcome is in
-the closing note of this round, not here). The figures below are the first run's.
+(both met at the other five points). A second clean-clone run (19:30 UTC, 1519 s) listed
+both rows as pending; its ff_hot, -40 C run finished in 873 s of its 900 and met both rows,
+so that run ended SIGNOFF FAIL on the two pending rows under which nothing failed. The rows
+are therefore not pending: this point sits at the edge of its time limit, and whether it
+finishes depends on the load of the other runs beside it (design-failure notes, whole-circuit
+round). The figures below are the first run's; the second gave the same figures where both
+ran.
 
 Netlists: rows on bq_ota1 (ota1_dc_gain, ota1_pm_dm, ota1_pm_cm, ota1_gain_typ,
 ota1_gain_hot, ota1_settling, ota1_supply) and every whole-circuit run (conv256, power,
@@ -64,7 +68,7 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-24 18:58 UTC, 8 cores, 29 min. Va
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.34 dB | ss_cold temp=105 | met |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 58.27 deg | ss_cold temp=-40 | met |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 96.64 deg | ff_hot temp=-40 | met |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9741 counts at five points | ss_cold temp=-40; ff_hot temp=-40 timed out at 15 min | pending (one point not measured) |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9741 counts at five points | ss_cold temp=-40; ff_hot temp=-40 timed out at 15 min in this run, met in the second | met at five points in this run |
 | count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 0.1729 counts | tt | met |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 77.61 deg | ff_hot temp=-40 | met |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.34 deg | ff_hot temp=-40 | met |
@@ -112,7 +116,7 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-24 18:58 UTC, 8 cores, 29 min. Va
 | int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.2355 V | ss_cold mu=0.8 | missed, pending |
 | int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.2388 V | ss_cold mu=0.8 | missed, pending |
 | mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 272.2 uV | tt, sigma of 20 samples | missed, pending |
-| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks at five points | ff_hot temp=-40 timed out at 15 min | pending (one point not measured) |
+| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks at five points | ff_hot temp=-40 timed out at 15 min in this run, met in the second | met at five points in this run |
 | count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.7962 counts | tt sample 3 | met |
 
 Design review findings and their guards: doc/design_review.rst. Design failures and the
@@ -131,7 +135,7 @@ Gear and 0.7315 with Gear and KLU (signoff sim, 2026-12-24, the same deck and ce
 | conv256, tt -40 / 105 C | 11.7 / 10.4 min |
 | conv256, ss_cold -40 / 105 C | 12.1 / 9.2 min |
 | conv256, ff_hot 105 C | 8.8 min |
-| conv256, ff_hot -40 C | over 15 min (time-out); 12.0 and 13.5 min in signoff sim on this machine |
+| conv256, ff_hot -40 C | over 15 min (time-out); 14.6 min in the second CI run; 12.0 and 13.5 min in signoff sim on this machine |
 | conv256, mismatch samples 1 .. 4 | 8.0 .. 8.6 min |
 | sdm_swing | 5.9 .. 7.9 min a point |
 | mod_offset | 0.9 .. 1.3 min a sample |

@@ -316,4 +316,5 @@ CI run of 2026-12-24 18:58 UTC, with eight heavy runs side by side, conv256 at t
 Tried: a 200 ns step cap (4 % fewer iterations, not kept); the PTAT's 195 pnp units as two
 instances of m = 3 and m = 192 (11 % faster side by side, not kept: the architecture keeps
 the pnp units as separate instances).
-Fix: none yet; count256_error and chop_missing at that point are pending.
+In the second clean-clone run (19:30 UTC) the same point finished in 873 s of its 900.
+Fix: none yet; the point is at the edge of its limit, and a run can still time out.
