@@ -12,13 +12,19 @@ xc1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xg2 CLK enb P1D VSS VSS VDD VDD d2 sky130_fd_sc_hd__nor3_1
 xc2 d2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
+* sharpening pairs: the gap ramp drives one inv_1 input only
+xs1a  d1   VSS VSS VDD VDD s1a  sky130_fd_sc_hd__inv_1
+xs1b  s1a  VSS VSS VDD VDD s1b  sky130_fd_sc_hd__inv_1
+xs2a  d2   VSS VSS VDD VDD s2a  sky130_fd_sc_hd__inv_1
+xs2b  s2a  VSS VSS VDD VDD s2b  sky130_fd_sc_hd__inv_1
+
 * phase chains: B, phase, DB, D in order
 * 100 fF a stage: inv_1 rise 3.9 ns/pF at ff_100C_1v95; D lag two stages
-xp1b  d1   VSS VSS VDD VDD P1B  sky130_fd_sc_hd__inv_1
+xp1b  s1b  VSS VSS VDD VDD P1B  sky130_fd_sc_hd__inv_1
 xp1   P1B  VSS VSS VDD VDD P1   sky130_fd_sc_hd__inv_1
 xp1db P1   VSS VSS VDD VDD P1DB sky130_fd_sc_hd__inv_1
 xp1d  P1DB VSS VSS VDD VDD P1D  sky130_fd_sc_hd__inv_1
-xp2b  d2   VSS VSS VDD VDD P2B  sky130_fd_sc_hd__inv_1
+xp2b  s2b  VSS VSS VDD VDD P2B  sky130_fd_sc_hd__inv_1
 xp2   P2B  VSS VSS VDD VDD P2   sky130_fd_sc_hd__inv_1
 xp2db P2   VSS VSS VDD VDD P2DB sky130_fd_sc_hd__inv_1
 xp2d  P2DB VSS VSS VDD VDD P2D  sky130_fd_sc_hd__inv_1

@@ -56,4 +56,8 @@ XM17 QB   yb   n13  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XM18 n13  Q    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM19 QB   yb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM20 QB   Q    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* state guard: 55 fF a side, Q and QB slew over ~2.5 ns (0.84 um stack, ~40 uA)
+* no edge of P2, P2D beside BS can carry the bit across in one time step
+xcq  Q    VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcqb QB   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends bq_cmp

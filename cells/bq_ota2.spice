@@ -10,42 +10,15 @@ xm1a2 FA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1
 xm1b1 FB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm1b2 FB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- NMOS unit (W 0.5, L 2): gm/ID 19 at L 2, VDS 0.2 (nfet_01v8 tt table): 0.35 uA/um ->
-* 0.125 uA a unit, weak inversion. Tail: 12 units (1.5 uA nominal).
-xm0_0 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_5 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_6 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_7 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_8 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_9 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_10 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0_11 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- NMOS finger (W 0.5, L 2): gm/ID 19 at L 2, VDS 0.2 (nfet_01v8 tt table): 0.35 uA/um ->
+* 0.125 uA a unit, weak inversion. Tail: 12 fingers (1.5 uA nominal).
+xm0 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=12 ad=1.74 as=1.74 pd=18.96 ps=18.96
 
-* ---- PMOS sources: 9 PMOS units a side (1.125 uA)
-* PMOS unit (W 0.75, L 4): gm/ID 12 at L 4, VDS 0.3 (pfet_01v8 tt table): 0.17 uA/um ->
+* ---- PMOS sources: 9 PMOS fingers a side (1.125 uA)
+* PMOS finger (W 0.75, L 4): gm/ID 12 at L 4, VDS 0.3 (pfet_01v8 tt table): 0.17 uA/um ->
 * W 0.74 um for 0.125 uA.
-xm3a_0 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_1 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_2 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_3 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_4 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_5 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_6 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_7 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3a_8 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_0 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_1 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_2 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_3 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_4 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_5 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_6 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_7 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xm3b_8 FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xm3a FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6.75 l=4 nf=9 ad=1.953 as=1.953 pd=18.72 ps=18.72
+xm3b FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6.75 l=4 nf=9 ad=1.953 as=1.953 pd=18.72 ps=18.72
 
 * ---- PMOS cascodes, 0.375 uA: gm/ID 15 at L 1, VDS 0.6 (pfet_01v8 tt table): 0.275 uA/um
 * -> W 1.36, so 1.5 um.
@@ -57,35 +30,24 @@ xm5b OUTP VBP2 FB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.5
 xm7a OUTN VBN2 DA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm7b OUTP VBN2 DB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- NMOS sinks on CMC: 4 NMOS units a side, the unit of the IBIAS diode
-* 3 units left CMC 16 mV above IBIAS (tt, in bq_sdm): output CM 16 mV above VCMO
-xm9a_0 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9a_1 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9a_2 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9a_3 DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9b_0 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9b_1 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9b_2 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm9b_3 DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- NMOS sinks on CMC: 4 NMOS fingers a side, the IBIAS diode's finger
+* 3 fingers left CMC 16 mV above IBIAS (tt, in bq_sdm): output CM 16 mV above VCMO
+xm9a DA CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+xm9b DB CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
 * ---- bias
-* IBIAS diode: 4 NMOS units (0.5 uA)
-xmnb_0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb_2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb_3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* PMOS diode VBP: 2 NMOS units pull 0.25 uA from 2 PMOS units (ratio 9 : 2)
-xmnp_0 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnp_1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpb_0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xmpb_1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
-* PMOS cascode gate VBP2: 1 NMOS unit (0.125 uA) through bq_ota1's long PMOS diode at half
+* IBIAS diode: 4 NMOS fingers (0.5 uA)
+xmnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+* PMOS diode VBP: 2 NMOS fingers pull 0.25 uA from 2 PMOS fingers (ratio 9 : 2)
+xmnp VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xmpb VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 nf=2 ad=0.434 as=0.434 pd=4.16 ps=4.16
+* PMOS cascode gate VBP2: 1 NMOS finger (0.125 uA) through bq_ota1's long PMOS diode at half
 * the W/L, two W 0.42, L 16 in series (VSG 1.40 V: ID/W 0.36 uA/um at L 12, 0.22 at L 20,
 * pfet_01v8 tt table, VDS 1.0).
 xmnc VBP2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpc1 PC VBP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpc2 VBP2 VBP2 PC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* NMOS cascode gate VBN2: 1 PMOS unit (0.125 uA) into four W 0.5, L 20 NMOS in series (bq_ota1's
+* NMOS cascode gate VBN2: 1 PMOS finger (0.125 uA) into four W 0.5, L 20 NMOS in series (bq_ota1's
 * diode at half the W/L; VGS 0.90 V: ID/W 0.84 uA/um at L 20, nfet_01v8 tt table, VDS 0.9).
 xmpn VBN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08
 xmncd1 VBN2 VBN2 NC1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -24,6 +24,7 @@ M3 = (70, 20)
 VIA3 = (70, 44)
 M4 = (71, 20)
 CAPM = (89, 44)
+LVTN = (125, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16)}
 
@@ -72,10 +73,11 @@ def via1_stack(x, y):
 
 
 # ---------------------------------------------------------------- transistor strings
-def string(kind, w, l, seq, x0, y0, straps):
+def string(kind, w, l, seq, x0, y0, straps, lvt=False):
     """Diffusions and gates alternate in seq: 'NET' a diffusion, ('NET',) a gate,
     '|' a break of the diffusion. Each finger's gate has its own contact above the
-    diffusion; every terminal gets a strap. Returns the right edge of the diffusion."""
+    diffusion; every terminal gets a strap; lvt puts the string under LVTN.
+    Returns the right edge of the diffusion."""
     sd = max(0.45, 0.9 - l)            # S/D width: licon 0.17 + 2 x 0.14; strap pitch 0.45
     x = x0
     imp = NSDM if kind == "n" else PSDM
@@ -113,6 +115,8 @@ def string(kind, w, l, seq, x0, y0, straps):
             x += sd
     rect(DIFF, xs, y0, x, y0 + w)
     rect(imp, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    if lvt:                            # lvtn.4b: gates enclosed by 0.18
+        rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + w + 0.18)
     # gates: finger, pad with licon above the diffusion, npc strip over the pads
     pw = max(l, 0.33)
     py = y0 + w + 0.465                # pad centre: licon 0.38 above the diffusion
@@ -160,8 +164,8 @@ def draw_row(row, x0, ybot, straps):
     y0 = inner_b + 0.13 + MARG         # diffusion bottoms
     x = x0 + RING + MARG
     top = 0
-    for w, l, seq in row.strings:
-        string(row.kind, w, l, seq, x, y0, straps)
+    for w, l, seq, *opt in row.strings:
+        string(row.kind, w, l, seq, x, y0, straps, lvt="lvt" in opt)
         x += string_width(l, seq) + 1.5
         top = max(top, string_top(w))
     inner_r = x - 1.5 + MARG
@@ -250,7 +254,7 @@ cmt_n = ["OUTN", ("P1",), "QTA", ("P2",), "VCMO", ("P2",), "QTB", ("P1",), "OUTP
 cmb_n = ["CMC", ("P1",), "QBA", ("P2",), "IBIAS", ("P2",), "QBB", ("P1",), "CMC"]
 cmt_p = ["OUTN", ("P1B",), "QTA", ("P2B",), "VCMO", ("P2B",), "QTB", ("P1B",), "OUTP"]
 cmb_p = ["CMC", ("P1B",), "QBA", ("P2B",), "IBIAS", ("P2B",), "QBB", ("P1B",), "CMC"]
-# input pair (W 1, L 0.5): ABBA, dummies on VSS at the ends
+# input pair (W 1, L 0.5, lvt): ABBA, dummies on VSS at the ends
 pair = dn + ["|", "FA", ("GA",), "TAIL", ("GB",), "FB", ("GB",), "TAIL", ("GA",), "FA",
              "|"] + dn
 # NMOS cascodes (W 1, L 1), sink-drain chopper (W 1, L 0.15)
@@ -274,7 +278,7 @@ ROWS = [  # bottom to top
     Row("n", [(1, 2, sinks), (0.5, 20, ncd)]),
     Row("n", [(0.42, 0.15, cmt_n), (1, 1, casn), (1, 0.15, chop_s), (0.42, 0.15, cmb_n)]),
     Row("p", [(2, 0.15, chin_pl), (2, 0.15, chin_pr)], True),
-    Row("n", [(2, 0.15, chin_nl), (1, 0.5, pair), (2, 0.15, chin_nr)], True),
+    Row("n", [(2, 0.15, chin_nl), (1, 0.5, pair, "lvt"), (2, 0.15, chin_nr)], True),
     Row("p", [(0.42, 0.15, cmt_p), (3, 1, casp), (1, 0.15, chop_f), (0.42, 0.15, cmb_p),
               (0.42, 16, mpc)]),
     Row("p", [(1.5, 4, src_b)]),
@@ -286,7 +290,7 @@ ROWS = [  # bottom to top
 def row_width(row):
     if row.kind == "cap":
         return len(row.strings) * (CAP + 1.7) - 1.7 + 1.2
-    return 2 * (RING + MARG) + sum(string_width(l, s) for _, l, s in row.strings) \
+    return 2 * (RING + MARG) + sum(string_width(st[1], st[2]) for st in row.strings) \
         + 1.5 * (len(row.strings) - 1)
 
 

@@ -5,11 +5,11 @@ reads as one title line and device comments. Each section names its cell or deck
 
 ## bq_cmp.spice
 
-Ports: VDD VSS INP INN CLK RST Q QB INP, INN  differential input (OTA2's outputs, CM 0.70 .. 0.90 V, held during P1) CLK       comparator clock (CMPCLK): high = evaluate (fires on the rising edge), low = reset (StrongARM nodes precharged to VDD; the SR latch holds) RST       active-high preset, 1.8 V logic: forces Q = 0, QB = 1 whatever the StrongARM does (the loop reset leaves x2 = 0, where the StrongARM may stay metastable). RST is an addition to the architecture's port list (VDD VSS INP INN CLK Q QB). Q, QB     the bit: Q = 1 when INP > INN at the rising edge of CLK, held until the next one Sizes. The input pair sets offset, gain before regeneration and kickback; its source sits near VSS once the tail is on, so its VGS is about the input CM (0.70 .. 0.90 V). At L 0.5 um and VGS 0.8 V the gm/ID tables (nfet_01v8, VDS 0.5 V) give gm/ID 9.9 (tt), 14.3 (ss_cold), 7.5 (ff_hot); at the lowest CM (VGS 0.7 V, ss_cold) gm/ID 22.8 and 0.85 uA/um, still 1.7 uA a side at W 2 um, which discharges the 1.62 V precharge of a few fF in a few ns. The NMOS regeneration devices are minimum length: the delay budget (300 ns, row cmp_delay) is loose and their size only sets switched charge (current budget 0.5 uA at 500 kHz). Every PMOS is L 0.25 um: each sits off at full VDS for half of every clock, and the tables give 19.7 nA/um at L 0.15 against 0.004 nA/um at L 0.25 (pfet_01v8 ff_hot, VDS 1.0 V, VGS 0.05 V); at L 0.15 the cell drew 0.42 uA at ff_hot, 105 C, almost all of it leakage (0.05 uA at L 0.25). At L 0.25 the pfet still gives 49.5 uA/um at |VGS| 1.6 V (tt). Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py, ideal source, CM 0.8 V): CLK to the later of Q, QB at 1 uV is 9.2 ns at ss_cold -40 C (the slowest point; regeneration time constant 0.67 ns there), 3.2 ns at tt; every decision from 1 uV up is right. Against the 950 ns before P2 that leaves a margin of two orders, so the tail and regeneration devices are not sized for speed. Through the bench's 100 kohm and 200 fF source the 1 mV delay is 11.4 ns at ss_cold -40 C (benches/cmp_dec.sp). Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
+Ports: VDD VSS INP INN CLK RST Q QB INP, INN  differential input (OTA2's outputs, CM 0.70 .. 0.90 V, held during P1) CLK       comparator clock (CMPCLK): high = evaluate (fires on the rising edge), low = reset (StrongARM nodes precharged to VDD; the SR latch holds) RST       active-high preset, 1.8 V logic: forces Q = 0, QB = 1 whatever the StrongARM does (the loop reset leaves x2 = 0, where the StrongARM may stay metastable). RST is an addition to the architecture's port list (VDD VSS INP INN CLK Q QB). Q, QB     the bit: Q = 1 when INP > INN at the rising edge of CLK, held until the next one Sizes. The input pair sets offset, gain before regeneration and kickback; its source sits near VSS once the tail is on, so its VGS is about the input CM (0.70 .. 0.90 V). At L 0.5 um and VGS 0.8 V the gm/ID tables (nfet_01v8, VDS 0.5 V) give gm/ID 9.9 (tt), 14.3 (ss_cold), 7.5 (ff_hot); at the lowest CM (VGS 0.7 V, ss_cold) gm/ID 22.8 and 0.85 uA/um, still 1.7 uA a side at W 2 um, which discharges the 1.62 V precharge of a few fF in a few ns. The NMOS regeneration devices are minimum length: the delay budget (300 ns, row cmp_delay) is loose and their size only sets switched charge (current budget 0.5 uA at 500 kHz). Every PMOS is L 0.25 um: each sits off at full VDS for half of every clock, and the tables give 19.7 nA/um at L 0.15 against 0.004 nA/um at L 0.25 (pfet_01v8 ff_hot, VDS 1.0 V, VGS 0.05 V); at L 0.15 the cell drew 0.42 uA at ff_hot, 105 C, almost all of it leakage (0.05 uA at L 0.25). At L 0.25 the pfet still gives 49.5 uA/um at |VGS| 1.6 V (tt). Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py, ideal source, CM 0.8 V): CLK to the later of Q, QB at 1 uV is 9.2 ns at ss_cold -40 C (the slowest point; regeneration time constant 0.67 ns there), 3.2 ns at tt; every decision from 1 uV up is right. Against the 950 ns before P2 that leaves a margin of two orders, so the tail and regeneration devices are not sized for speed. Through the bench's 100 kohm and 200 fF source the 1 mV delay is 11.4 ns at ss_cold -40 C (benches/cmp_dec.sp). Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um. Q and QB each carry 55 fF of MIM: the bit slews over about 2.5 ns, so no time step across the phase edges beside BS can carry the latch from one state to the other (design-failure notes, the comparator's bit latch).
 
 ## bq_ota2.spice
 
-its own switched-capacitor CMFB and no chopper (integrator 2's offset and 1/f noise reach the input divided by integrator 1's gain: first-order shaped). Ports VDD VSS      supply (1.62 .. 1.98 V) and ground INP INN      inputs (integrator 2's summing nodes); input CM 0.70 .. 0.85 V at 1.62 V, 0.80 V nominal (the same VCMI as bq_ota1) OUTP OUTN    outputs to the comparator, CM at VCMO, +-0.2 V a side IBIAS        bias: 0.5 uA at 27 C (PTAT) sourced INTO this pin, into the NMOS diode mnb (pin at about 0.55 .. 0.67 V); also the CMFB's reference VB VCMO         output CM reference (about 0.8 V) P1 P2 P1B P2B  clocks: Cs across output and CMC on P1, refreshed to VCMO - VB on P2 Current at 27 C: 3.25 uA from VDD including the 0.5 uA into IBIAS (budget 3.5 uA): core 2 x 1.125 uA, bias branches 0.25 + 0.125 + 0.125 uA. Sizing: the same current densities as bq_ota1 (so the same gm/ID, VGS and VDS, from the same table figures), at half the width: every mirror is built of equal unit devices, separate instances. Where half the width would fall below the minimum (0.42 um), the length doubles by two devices in series. The input pair follows bq_ota1's choice (NMOS, from the ss_cold table).
+its own switched-capacitor CMFB and no chopper (integrator 2's offset and 1/f noise reach the input divided by integrator 1's gain: first-order shaped). Ports VDD VSS      supply (1.62 .. 1.98 V) and ground INP INN      inputs (integrator 2's summing nodes); input CM 0.70 .. 0.85 V at 1.62 V, 0.80 V nominal (the same VCMI as bq_ota1) OUTP OUTN    outputs to the comparator, CM at VCMO, +-0.2 V a side IBIAS        bias: 0.5 uA at 27 C (PTAT) sourced INTO this pin, into the NMOS diode mnb (pin at about 0.55 .. 0.67 V); also the CMFB's reference VB VCMO         output CM reference (about 0.8 V) P1 P2 P1B P2B  clocks: Cs across output and CMC on P1, refreshed to VCMO - VB on P2 Current at 27 C: 3.25 uA from VDD including the 0.5 uA into IBIAS (budget 3.5 uA): core 2 x 1.125 uA, bias branches 0.25 + 0.125 + 0.125 uA. Sizing: the same current densities as bq_ota1 (so the same gm/ID, VGS and VDS, from the same table figures), at half the width: every mirror is built of equal fingers, one device of nf fingers a branch (the architecture's rule for matched currents; as separate unit instances the cell had 78 transistors to evaluate, now 40). Where half the width would fall below the minimum (0.42 um), the length doubles by two devices in series. The input pair follows bq_ota1's choice (NMOS, from the ss_cold table).
 
 
 The sinks are four units a side against the IBIAS diode's four. At the modulator's operating
@@ -142,7 +142,15 @@ inv_1 (B, phase, DB, D; 0.4 ns a 100 fF stage at ff) switches in order on both e
 turn-off the top-plate pmos goes first and the bottom-plate nmos last, and P1D falls two stages
 (1.4 ns at ff) after P1. For the same delay a weak stack needs a third of the capacitor of a
 full-overdrive stage; within the 3 uA budget that is the only choice, at the price of a 4 to 1
-spread of the gap between ss_cold, -40 C (22.0 ns) and ff_hot (5.43 ns).
+spread of the gap between ss_cold, -40 C (21.6 ns) and ff_hot (5.6 ns).
+
+The gap node's slow rise (about 18 ns from 10 to 90 % at ff, -40 C) drives a pair of inv_1
+and nothing else; the phase chain starts from that pair's sharp edge. In the whole circuit a
+slow ramp through a high-gain stage that drives the switch lines costs Newton iterations at
+every edge: a 101 us conv256 slice at ff, -40 C (ideal front end) took 104 k iterations
+with the ramp on the chain's first inverter and 89 k with the pair; without the gap
+capacitors (gap too short) it took 69 k. Four inv_1 stages of 100 fF in place of the 518 fF
+took 79 k but gave a 2.2 ns gap at ff_hot, 105 C; stages of 200 fF took 111 k.
 
 The chopper divider's master (einvp_1 on 50 fF) is driven only during P2 and floats otherwise,
 so it has one solution at every instant. The slave (mux2i_1) loads the master in the window
@@ -169,7 +177,10 @@ diode, which is also the CMFB's reference VB. 6.5 uA from VDD at 27 C (budget 7 
 1.37 uA a side from a 2.75 uA tail, each cascode branch 0.75 uA, bias branches 0.5, 0.25 and
 0.25 uA. An NMOS pair because, from the ss_cold table, a PMOS pair needs |VGS| 1.17 V at gm/ID
 18, which with VCMI 0.8 V puts its tail above the supply, while an NMOS pair needs 0.73 V at
-gm/ID 20 and leaves about 0.09 V for a weak-inversion tail. The input switches are about
+gm/ID 20. The modulator's VCM is 0.45 VDD, 0.73 V at 1.62 V: with nfet_01v8 the tail sat at
+40 mV there (operating point at ss_cold, -40 C), in the triode region, and the CMFB raised the
+output common mode 84 mV to balance the lost tail current. The pair is nfet_01v8_lvt
+(VGS 0.63 V at gm/ID 20, L 0.5, ss_cold table), which leaves the tail about 0.14 V. The input switches are about
 80 kohm at 0.8 V (ss, -40 C) against the 10 fF gate, a pole above 150 MHz; the folding-node
 and sink-drain choppers are 3 .. 5 kohm against the cascodes' 80 kohm; gm5 = 11 uS puts the
 folding-node pole near 60 MHz, above the 7 .. 16 MHz crossings. Matched-current devices are

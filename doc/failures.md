@@ -316,5 +316,40 @@ CI run of 2026-12-24 18:58 UTC, with eight heavy runs side by side, conv256 at t
 Tried: a 200 ns step cap (4 % fewer iterations, not kept); the PTAT's 195 pnp units as two
 instances of m = 3 and m = 192 (11 % faster side by side, not kept: the architecture keeps
 the pnp units as separate instances).
-In the second clean-clone run (19:30 UTC) the same point finished in 873 s of its 900.
-Fix: none yet; the point is at the edge of its limit, and a run can still time out.
+In the second clean-clone run (19:30 UTC) the same point finished in 873 s of its 900, and
+a later CI run on record failed after 1750 s.
+Cause found (101 us slices at ff, -40 C with an ideal front end, 2026-12-24): the gap
+stages. Each nor3_1 charges 518 fF in about 18 ns (10 to 90 %), and that ramp crossed the
+threshold of the first inverter of the phase chain, which drives the switch lines; the slice
+took 104 k iterations, 69 k with the gap capacitors removed, and 60 k with ideal phases.
+Slower or faster ideal phase edges (0.3 to 3 ns), staggered ideal phases, VCVS buffers
+between the cell and the switches (91 k) and `.option maxord=1` (153 k) did not account
+for it; Newton never hit its 10-iteration limit (itl4 = 100 gave the same count).
+Fix: a pair of inv_1 between each gap node and its chain (89 k; four inv_1 of 100 fF
+instead of the capacitor, 79 k, gave only 2.2 ns of gap at ff_hot, 105 C). clk_nonoverlap
+5.6 ns at ff_hot, 105 C (signoff sim clkgen, every point, 2026-12-24).
+
+## OTA1's tail in the triode region at ss_cold (int1_swing)
+Cause: the modulator's VCM is 0.45 VDD, 0.73 V at 1.62 V, and OTA1's nfet_01v8 pair needs
+VGS of about 0.69 V there, so the tail sat at 40 mV (operating point at ss_cold, -40 C). The
+tail lost current, the SC CMFB raised CMC so that the sinks took the difference, and the
+output common mode stood 84 mV above VCM, which int1_swing (excursion a side from VCM)
+counts in full: 0.2355 V at ss_cold, mu 0.80.
+Fix: the pair is nfet_01v8_lvt (layout: LVTN over the pair's string; drc, lvs, pex and the
+layout fault pass under signoff/bq_ota1.toml). sdm_swing at ss_cold, mu 0.80 on the
+extracted netlist with the lvt pair: x1 0.1635 V a side, output CM 20 mV above VCM (was 89);
+x2 0.2232 V. With OTA2's pair lvt too, x2 gave 0.2279 V, so OTA2 keeps nfet_01v8.
+int2_swing: x2's common mode is within 26 mV; its differential range at ss_cold, mu 0.80
+(-0.06 .. +0.43 V) is three times tt's (-0.06 .. +0.14 V), cause not found. Attempts: OTA2's
+fourth sink unit, 5 ns steps, lvt input pairs (third attempt). Pending with its figure.
+
+## The comparator's bit latch flipped in one step at P2's edge (conv256, -40 C)
+Cause: with the sharper phase edges (the gap stages' inv_1 pairs), conv256 at tt, -40 C and
+ss_cold, -40 C gave 2 and 3 decisions off a logic level. In a rerun of tt, -40 C with the
+latch's nodes saved, at 323.516 us BS fell from 1.80 to 0.12 V and BSB rose to 1.48 V within
+one accepted step of 0.37 ns, in which P2B fell from 0.73 to 0.07 V and P2 and P2D rose,
+with the StrongARM in reset (XB 1.77, YB 1.83 V) and RST at 0 V: nothing drove the latch.
+Its nodes carried a few fF, so both states satisfied that step's equations and Newton took
+the other one, as the divider's slave did before.
+Fix: 55 fF of MIM on Q and QB (about 2.5 ns of slew through the 0.84 um stacks), so no step
+across the phase edges can carry the bit over.
