@@ -83,9 +83,10 @@ Severity: *high*, the converter misses a row of the specification or converts wr
    * - R10
      - One whole-circuit run took 65 to over 90 minutes; CI took 100 of its 120 minutes.
      - high
-     - DAC branches as single fingered devices; a 62-transistor clock generator (the
+     - DAC branches as single fingered devices; a 70-transistor clock generator (the
        182-transistor one with its delay line made a 101 us slice 2.4 times slower than
-       ideal phase sources); the whole-circuit decks integrate by Gear with the KLU solver,
+       ideal phase sources), whose gap ramps drive one inv_1 pair each; OTA2's matched
+       branches as nf devices; the whole-circuit decks integrate by Gear with the KLU solver,
        judged on balance_error at tt, 27 C (0.7368 trapezoidal, 0.7320 Gear, 0.7315 Gear
        and KLU; runs of 2026-12-24).
      - README's run table (each whole-circuit run's wall time); .ci/run prints its wall time;

@@ -106,8 +106,64 @@ point took gmin stepping there), and the deck withholds every figure then. Wheth
 common-mode loop or the operating point is at fault was not found in this round; the pending
 list holds it (crossings_incomplete).
 
+## Rerun after the lvt pair, the sharpening pairs, OTA2's nf devices and the latch guard
+
+Run 2026-12-24, 23:05 .. 23:10 UTC, `signoff sim -j 4 signoff/crossings.toml ota1_loop
+ota2_loop cmp_dec clkgen cmp_clk --corner ss_m40_162,ss_m40_198,ss_m40_162_rclow --at
+temp=-40 --out build/signoff/xc_cold` and the same with `--corner
+ff_105_162,ff_105_198_rchigh --at temp=105` (OTA1 extracted from the layout with the lvt
+pair; the others schematic). These replace the tables above for these blocks.
+
+| corner | T | OTA1 dc_gain_db | OTA1 pm_dm_deg | OTA1 pm_cm_deg | OTA2 dc_gain_db | OTA2 pm_dm_deg | OTA2 pm_cm_deg |
+|---|---|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 80.38 | 55.08 | 94.98 | 77.28 | 74.83 | 94.11 |
+| ss_m40_198 | -40 | 80.97 | 71.69 | 94.40 | 76.82 | 77.92 | 95.68 |
+| ff_105_162 | 105 | 75.36 | 67.57 | 95.47 | 71.64 | 79.38 | 91.27 |
+| ss_m40_162_rclow | -40 | 80.38 | 50.58 | 95.92 | 77.28 | 73.51 | 93.34 |
+| ff_105_198_rchigh | 105 | 78.63 | 71.37 | 94.73 | 76.68 | 81.06 | 90.70 |
+
+| corner | T | cmp delay_ns | cmp kick_dm_mv | clkgen nonoverlap_ns | p1d_lag_ns | chop_toggles | cmp_clk hold_ok |
+|---|---|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 15.64 | 1.98 | 21.6 | 3.19 | 106 / 106 | 1 |
+| ss_m40_198 | -40 | 12.33 | 2.62 | 9.37 | 1.87 | 106 / 106 | 1 |
+| ff_105_162 | 105 | 4.77 | 3.04 | 7.4 | 1.90 | 106 / 106 | 1 |
+| ss_m40_162_rclow | -40 | 14.54 | 1.98 | 16.37 | 3.17 | 106 / 106 | 1 |
+| ff_105_198_rchigh | 105 | 4.43 | 3.35 | 6.6 | 1.40 | 106 / 106 | 1 |
+
+Every comparator and clock generator row holds at every crossing (cmp_decide, cmp_reset and
+cmp_hold 1 everywhere). OTA2 now gives its figures at ss_m40_162_rclow, with its matched
+branches as nf devices; why the earlier run of that case gave none was not found. OTA1's DM margin is thinnest with slow transistors and low passives, 50.6 deg
+against the locked 50 (the locked corners give 55.1 at least). ota1_supply and ota2_supply
+read 8.4 and 4.4 uA at ff, 105 C, 1.98 V: those rows hold at 1.8 V, 27 C (the power row's
+point), where they give 6.49 and 3.29 uA.
+
+## Modulator (sdm_swing)
+
+Run 2026-12-24, 23:05 .. 23:19 UTC, `signoff sim -j 5 signoff/crossings.toml sdm_swing
+--corner ss_m40_162,ss_m40_198,ss_m40_162_rclow --at temp=-40 --out build/signoff/xs_cold`
+and `signoff sim -j 3 signoff/crossings.toml sdm_swing --corner ff_105_162,ff_105_198_rchigh
+--at temp=105 --out build/signoff/xs_hot` (whole modulator, phases from bq_clkgen, OTA1
+extracted).
+
+| corner | T | mu | bad_bits | x1_side_v | x2_side_v | count_error |
+|---|---|---|---|---|---|---|
+| ss_m40_162 | -40 | 0.42 | 0 | 0.0929 | 0.0793 | 0.484 |
+| ss_m40_162 | -40 | 0.80 | 0 | 0.1268 | 0.1102 | 0.208 |
+| ss_m40_198 | -40 | 0.42 | 0 | 0.1002 | 0.0643 | 1.485 |
+| ss_m40_198 | -40 | 0.80 | 0 | 0.1471 | 0.1060 | 0.210 |
+| ff_105_162 | 105 | 0.42 | 0 | 0.1002 | 0.0534 | 0.483 |
+| ff_105_162 | 105 | 0.80 | 0 | 0.1224 | 0.0729 | 0.206 |
+| ss_m40_162_rclow | -40 | 0.42 | 0 | 0.0918 | 0.0848 | 0.483 |
+| ss_m40_162_rclow | -40 | 0.80 | 0 | 0.1469 | **0.2029** | 0.206 |
+| ff_105_198_rchigh | 105 | 0.42 | 0 | 0.1027 | 0.0655 | 0.484 |
+| ff_105_198_rchigh | 105 | 0.80 | 0 | 0.1340 | 0.1028 | 0.208 |
+
+Every decision
+is at a logic level and CHOP toggles on every clock. int2_swing misses at slow, cold, low
+supply with low passives, mu 0.80: 0.2029 V against 0.2 V (0.1102 V with typical-to-high
+passives at the same transistor corner). The case is listed in signoff/pending
+(crossing_int2_swing); it was not mended in this round.
+
 ## Not run
 
-The shortest bench of bq_sdm (sdm_swing) was not run at the crossing corners after this
-round's changes, and OTA2's loops at ss_m40_162_rclow gave no figure (above); the pending list
-holds both (crossings_incomplete).
+Every block's shortest bench ran at the crossing corners.

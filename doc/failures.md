@@ -327,7 +327,18 @@ between the cell and the switches (91 k) and `.option maxord=1` (153 k) did not 
 for it; Newton never hit its 10-iteration limit (itl4 = 100 gave the same count).
 Fix: a pair of inv_1 between each gap node and its chain (89 k; four inv_1 of 100 fF
 instead of the capacitor, 79 k, gave only 2.2 ns of gap at ff_hot, 105 C). clk_nonoverlap
-5.6 ns at ff_hot, 105 C (signoff sim clkgen, every point, 2026-12-24).
+5.6 ns at ff_hot, 105 C (signoff sim clkgen, every point, 2026-12-24). bq_ota2's unit rows
+became one nf device a branch (78 to 40 transistors, the architecture's rule). With both, a
+101 us slice at ff, -40 C with the whole front end took 90 k iterations (101 k before) and
+114.5 s alone on the machine (116 s beside seven other runs: side-by-side load is not what
+costs); the whole conv256 run at ff_hot, -40 C took 14.0 minutes (signoff sim conv256, all
+seven points side by side, 2026-12-24 22:32 .. 22:46 UTC), against 14.9 before.
+Not kept: `.option rshunt=1e12` (92 k), maxord 3 and 4 (101 k, 112 k), inv_1 loads of 20 and
+50 fF on the cell's inner nodes (more iterations in the cell alone), a sharpening pair after
+the divider's slave, its slave capacitor halved (no change), a comparator tail of W 0.42,
+L 1 (87 k, 4 %: it would undo the tail's role as a switch well below the pair's resistance).
+Still open: the run sits a minute inside its 15-minute limit; the cell alone costs about
+70 k iterations a 101 us slice at every corner, so whatever switches beside it pays that.
 
 ## OTA1's tail in the triode region at ss_cold (int1_swing)
 Cause: the modulator's VCM is 0.45 VDD, 0.73 V at 1.62 V, and OTA1's nfet_01v8 pair needs
@@ -339,9 +350,14 @@ Fix: the pair is nfet_01v8_lvt (layout: LVTN over the pair's string; drc, lvs, p
 layout fault pass under signoff/bq_ota1.toml). sdm_swing at ss_cold, mu 0.80 on the
 extracted netlist with the lvt pair: x1 0.1635 V a side, output CM 20 mV above VCM (was 89);
 x2 0.2232 V. With OTA2's pair lvt too, x2 gave 0.2279 V, so OTA2 keeps nfet_01v8.
-int2_swing: x2's common mode is within 26 mV; its differential range at ss_cold, mu 0.80
-(-0.06 .. +0.43 V) is three times tt's (-0.06 .. +0.14 V), cause not found. Attempts: OTA2's
-fourth sink unit, 5 ns steps, lvt input pairs (third attempt). Pending with its figure.
+int2_swing: x2's common mode was within 26 mV; its differential range at ss_cold, mu 0.80
+(-0.06 .. +0.43 V) was three times tt's (-0.06 .. +0.14 V). Attempts: OTA2's fourth sink
+unit, 5 ns steps, lvt input pairs.
+Result: sdm_swing at every point (signoff sim, 2026-12-24 22:53 UTC) with the lvt pair, the
+clock generator's sharpening pairs, OTA2's nf devices and the comparator's state guard
+(below) together: int1_swing 0.1406 V (ff_hot, mu 0.80), int2_swing 0.1102 V (ss_cold,
+mu 0.80), both met. Which of the last three changes narrowed x2 was not isolated (no run
+with one of them left out).
 
 ## The comparator's bit latch flipped in one step at P2's edge (conv256, -40 C)
 Cause: with the sharper phase edges (the gap stages' inv_1 pairs), conv256 at tt, -40 C and
