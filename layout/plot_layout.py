@@ -8,6 +8,7 @@ import klayout.lay as lay
 SHOWN = [
     (64, 20, 0xc8c8ff, 2),   # nwell
     (65, 20, 0x00c000, 0),   # diff
+    (125, 44, 0xff8080, 5),  # lvtn (input pair)
     (65, 44, 0x008080, 0),   # tap
     (66, 20, 0xff0000, 0),   # poly
     (67, 20, 0xffa040, 2),   # li1

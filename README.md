@@ -42,16 +42,9 @@ said there and in the design-failure notes.
 Every row of the specification (the locked limits) and the project's own rows, from one
 whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff run
 signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone, CI=true and
-an empty HOME, this machine (8 cores), started 2026-12-24 18:58 UTC; wall time 1744 s
-(29 minutes). That run ended SIGNOFF FAIL on one point only: conv256 at ff_hot, -40 C did not
-finish within its 15-minute limit, so count256_error and chop_missing had no value there
-(both met at the other five points). A second clean-clone run (19:30 UTC, 1519 s) listed
-both rows as pending; its ff_hot, -40 C run finished in 873 s of its 900 and met both rows,
-so that run ended SIGNOFF FAIL on the two pending rows under which nothing failed. The rows
-are therefore not pending: this point sits at the edge of its time limit, and whether it
-finishes depends on the load of the other runs beside it (design-failure notes, whole-circuit
-round). The figures below are the first run's; the second gave the same figures where both
-ran.
+an empty HOME, this machine (8 cores), started 2026-12-24 23:20 UTC; wall time 1412 s
+(24 minutes). It ended SIGNOFF OPEN: everything that failed is in signoff/pending (the
+unbuilt parts' rows and mod_offset_on_sigma).
 
 Netlists: rows on bq_ota1 (ota1_dc_gain, ota1_pm_dm, ota1_pm_cm, ota1_gain_typ,
 ota1_gain_hot, ota1_settling, ota1_supply) and every whole-circuit run (conv256, power,
@@ -61,17 +54,17 @@ build/gds/bq_ota1.gds); every other row is on the schematic netlists; the model'
 configuration passed in the same run: drc, lvs, pex, its DC gain on the extraction and its
 layout fault (pair gates swapped, caught by LVS).
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-24 18:58 UTC, 8 cores, 29 min. Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-24 23:20 UTC, 8 cores, 24 min. Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state |
 |---|---|---|---|---|---|
-| ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.34 dB | ss_cold temp=105 | met |
-| ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 58.27 deg | ss_cold temp=-40 | met |
-| ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 96.64 deg | ff_hot temp=-40 | met |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9741 counts at five points | ss_cold temp=-40; ff_hot temp=-40 timed out at 15 min in this run, met in the second | met at five points in this run |
-| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 0.1729 counts | tt | met |
-| ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 77.61 deg | ff_hot temp=-40 | met |
-| ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.34 deg | ff_hot temp=-40 | met |
+| ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met |
+| ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met |
+| ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9539 counts | ss_cold temp=-40 | met |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 0.1705 counts | tt | met |
+| ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met |
+| ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met |
 | ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.65 us | ss_cold temp=105 | met |
 | trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | | | pending (not measured) |
@@ -82,8 +75,8 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-24 18:58 UTC, 8 cores, 29 min. Va
 | model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | | | pending (not measured) |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported |
-| mod_offset_chop_off | modulator input-referred offset, chopping off, sigma | reported | 1.616e+04 uV | tt, sigma of 20 samples | reported |
-| mod_offset_chop_on | modulator input-referred offset, chopping on, sigma | reported | 272.2 uV | tt, sigma of 20 samples | reported |
+| mod_offset_chop_off | modulator input-referred offset, chopping off, sigma | reported | 1.543e+04 uV | tt, sigma of 20 samples | reported |
+| mod_offset_chop_on | modulator input-referred offset, chopping on, sigma | reported | 234.9 uV | tt, sigma of 20 samples | reported |
 | ctrl_bench | bq_ctrl self-checking bench: failed checks | ≤ 0 checks | | | pending (not measured) |
 | ctrl_reset | bq_ctrl reset test: outputs unknown after reset | ≤ 0 outputs | | | pending (not measured) |
 | ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | | | pending (not measured) |
@@ -97,27 +90,27 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-24 18:58 UTC, 8 cores, 29 min. Va
 | ptat_offset_sigma | PTAT loop additive offset as dVBE, sigma of 20 samples (error budget: 150 uV) | ≤ 150 uV | 116.2 uV | tt, sigma of 20 samples | met |
 | s2d_offset_sigma | S2D additive offset as dVBE, sigma of 20 samples (error budget: 100 uV) | ≤ 100 uV | 82.49 uV | tt, sigma of 20 samples | met |
 | ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.45 us | tt sample 4 | met |
-| ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.49 dB | tt | met |
-| ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.34 dB | ss_cold temp=105 | met |
-| ota1_settling | OTA1 DM loop time constant 1/(2 pi fc), the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 30.7 ns | ss_cold temp=-40 | met |
-| ota1_supply | OTA1 supply current at 27 C, the 1 uA into IBIAS included (architecture budget) | ≤ 7 uA | 6.489 uA | tt | met |
-| ota2_dc_gain | OTA2 DC gain, outputs at 0, +-0.2 V a side: integrator 2's leak (about 1/A) acts behind integrator 1, whose gain divides its input-referred error, so 40 dB suffices | ≥ 40 dB | 66.6 dB | ss_cold temp=105 | met |
-| ota2_settling | OTA2 DM loop time constant, the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 27.46 ns | ss_cold temp=-40 | met |
+| ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.96 dB | tt | met |
+| ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.87 dB | ss_cold temp=105 | met |
+| ota1_settling | OTA1 DM loop time constant 1/(2 pi fc), the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 28.37 ns | ss_cold temp=-40 | met |
+| ota1_supply | OTA1 supply current at 27 C, the 1 uA into IBIAS included (architecture budget) | ≤ 7 uA | 6.49 uA | tt | met |
+| ota2_dc_gain | OTA2 DC gain, outputs at 0, +-0.2 V a side: integrator 2's leak (about 1/A) acts behind integrator 1, whose gain divides its input-referred error, so 40 dB suffices | ≥ 40 dB | 69.42 dB | ss_cold temp=105 | met |
+| ota2_settling | OTA2 DM loop time constant, the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 26.95 ns | ss_cold temp=-40 | met |
 | ota2_supply | OTA2 supply current at 27 C, the 0.5 uA into IBIAS included (architecture budget) | ≤ 3.5 uA | 3.285 uA | tt | met |
 | cmp_decide | comparator decisions at +-1, +-100, +-400 mV (CM 0.7, 0.8, 0.9 V) right and at a logic level 0.5 us after the edge | ≥ 1  | 1  | tt temp=-40 | met |
-| cmp_delay | comparator delay, CLK rising to the bit at VDD/2, at +-1 mV | ≤ 300 ns | 11.39 ns | ss_cold temp=-40 | met |
+| cmp_delay | comparator delay, CLK rising to the bit at VDD/2, at +-1 mV | ≤ 300 ns | 15.64 ns | ss_cold temp=-40 | met |
 | cmp_reset | RST presets Q = 0, QB = 1 with zero input | ≥ 1  | 1  | tt temp=-40 | met |
-| cmp_current | comparator mean supply current at 500 kHz (architecture budget) | ≤ 0.5 uA | 0.03308 uA | tt | met |
-| clk_nonoverlap | least gap between the P1 and P2 groups (phases, D phases and complements), both orders | ≥ 5 ns | 5.4 ns | ff_hot temp=105 | met |
+| cmp_current | comparator mean supply current at 500 kHz (architecture budget) | ≤ 0.5 uA | 0.07299 uA | tt | met |
+| clk_nonoverlap | least gap between the P1 and P2 groups (phases, D phases and complements), both orders | ≥ 5 ns | 5.6 ns | ff_hot temp=105 | met |
 | clk_chop | CHOP toggles once a clock in the gap before P1, CHOPB its complement, CHOP_EN low holds it | ≥ 1  | 1  | tt temp=-40 | met |
 | clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met |
-| clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.951 uA | tt | met |
+| clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met |
 | cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met |
-| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.2355 V | ss_cold mu=0.8 | missed, pending |
-| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.2388 V | ss_cold mu=0.8 | missed, pending |
-| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 272.2 uV | tt, sigma of 20 samples | missed, pending |
-| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks at five points | ff_hot temp=-40 timed out at 15 min in this run, met in the second | met at five points in this run |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.7962 counts | tt sample 3 | met |
+| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met |
+| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met |
+| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending |
+| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9588 counts | tt sample 1 | met |
 
 Design review findings and their guards: doc/design_review.rst. Design failures and the
 attempts on every missed row: doc/failures.md. Crossings (outside CI): doc/crossings.md.
@@ -131,19 +124,22 @@ Gear and 0.7315 with Gear and KLU (signoff sim, 2026-12-24, the same deck and ce
 
 | run | wall time |
 |---|---|
-| conv256, tt 27 C | 10.1 min (6.8 min in signoff sim with fewer parallel runs, 2026-12-24 16:36 UTC) |
-| conv256, tt -40 / 105 C | 11.7 / 10.4 min |
-| conv256, ss_cold -40 / 105 C | 12.1 / 9.2 min |
-| conv256, ff_hot 105 C | 8.8 min |
-| conv256, ff_hot -40 C | over 15 min (time-out); 14.6 min in the second CI run; 12.0 and 13.5 min in signoff sim on this machine |
-| conv256, mismatch samples 1 .. 4 | 8.0 .. 8.6 min |
-| sdm_swing | 5.9 .. 7.9 min a point |
-| mod_offset | 0.9 .. 1.3 min a sample |
-| power | 1.9 min |
-| whole CI run | 1744 s (29 min) |
+| conv256, tt 27 C | 6.8 min |
+| conv256, tt -40 / 105 C | 8.9 / 7.5 min |
+| conv256, ss_cold -40 / 105 C | 7.7 / 7.6 min |
+| conv256, ff_hot -40 / 105 C | 10.5 / 7.1 min |
+| conv256, mismatch samples 1 .. 4 | 6.7 .. 7.8 min |
+| sdm_swing | 4.8 .. 6.6 min a point |
+| mod_offset | 0.8 .. 1.0 min a sample |
+| power | 1.0 min |
+| whole CI run | 1412 s (24 min) |
 
-A 101 us slice of conv256 at tt, one thread (2026-12-24): 136 s with the 182-transistor
-clock generator, 51 s with the 62-transistor one, 44 s with ideal phase sources.
+From run.log.cmd to post.log of each run in the CI's build folder. The run at ff_hot, -40 C
+is the dearest: its clock generator's gap ramps and phase chains cost Newton iterations at
+every edge (design-failure notes, conv256 at ff_hot, -40 C). A 101 us slice of conv256 at
+tt, one thread (2026-12-24): 136 s with the 182-transistor clock generator, 51 s with the
+62-transistor one, 44 s with ideal phase sources; at ff, -40 C the 70-transistor cell with
+its sharpening pairs took the slice from 101 k to 90 k Newton iterations.
 
 ### OTA1 layout
 
