@@ -13,12 +13,13 @@ sign-off's header lists them) and standard-cell SPICE:
   The regeneration time constant tau_ns is the slope of delay against ln(1/|vin|) over
   10 uV .. 1 mV.
 
-  Clock generator: a chain of 6 delay stages as bq_clkgen's line has them (clkdlybuf4s50_1
-  with 350 fF of cap_mim_m3_1 at its output; per-stage rise and fall delay over stages 2 .. 6
-  and supply current per stage at 500 kHz, caps' charge included) and bq_clkgen with 100 fF
-  a phase: both gaps (group off to
-  other group on, 10 % / 90 % levels, as in benches/clkgen.sp), D-phase lags, CHOP's margin
-  to P1 rising (P1 at 10 % minus CHOP at VDD/2), P1 high time.
+  Clock generator: one gap stage as bq_clkgen has it (nor3_1 into 518 fF of cap_mim_m3_1,
+  driven from CLK on one input, then its inv_1 sharpening pair): the stage's rise and fall
+  delay (CLK at VDD/2 to the gap node at VDD/2), the gap node's 10 % to 90 % rise (the ramp
+  the pair takes from it) and the stage's supply current at 500 kHz, caps' charge included;
+  and bq_clkgen with 100 fF a phase: both gaps (group off to other group on, 10 % / 90 %
+  levels, as in benches/clkgen.sp), D-phase lags, CHOP's margin to P1 rising (P1 at 10 %
+  minus CHOP at VDD/2), P1 high time.
 
 Writes sizing/tables/delays_strongarm.csv and sizing/tables/delays_clkgen.csv, each opening
 with a line that says it is generated and by what.
@@ -43,8 +44,7 @@ SCHD = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 # locked corners: process, supply, own temperature
 CORNERS = {"tt": ("tt", 1.8, 27.0, "typical", "nom"), "ss_cold": ("ss", 1.62, -40.0, "high", "high"),
            "ff_hot": ("ff", 1.98, 105.0, "low", "low")}
-STAGE_C = 350e-15            # bq_clkgen's gap stages
-STAGE_W = 13.08              # cap_mim_m3_1 side for STAGE_C
+STAGE_W = 16                 # cap_mim_m3_1 side of bq_clkgen's gap capacitor (518 fF)
 TEMPS = [-40.0, 105.0]
 VIN = [1e-6, 3e-6, 1e-5, 3e-5, 1e-4, 3e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1]
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -113,18 +113,21 @@ def clkgen_deck(proc, vdd, temp):
     for k, node in enumerate("p1 p1b p2 p2b p1d p1db p2d p2db chop chopb".split()):
         L.append(f"cl{k} {node} 0 100f")
     L.append("cl10 cmpclk 0 10f")
-    prev = "clk"
-    for k in range(1, 7):
-        L.append(f"xc{k} {prev} 0 0 vch vch c{k} sky130_fd_sc_hd__clkdlybuf4s50_1")
-        L.append(f"xk{k} c{k} 0 sky130_fd_pr__cap_mim_m3_1 w={STAGE_W} l={STAGE_W}")
-        prev = f"c{k}"
+    # gap stage alone: nor3_1 (CLK, 0, 0) into 518 fF, then the inv_1 pair
+    L += ["xg clk 0 0 0 0 vch vch g sky130_fd_sc_hd__nor3_1",
+          f"xk g 0 sky130_fd_pr__cap_mim_m3_1 w={STAGE_W} l={STAGE_W}",
+          "xsa g 0 0 vch vch sa sky130_fd_sc_hd__inv_1",
+          "xsb sa 0 0 vch vch sb sky130_fd_sc_hd__inv_1"]
     lo, hi, h = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
     L += [".option reltol=1e-4", ".tran 10n 5.9u",
-          ".save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(c1) v(c6) i(vdd) i(vch)",
+          ".save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(g) v(sb) i(vdd) i(vch)",
           ".control", "run"]
-    # chain: stage 1 to stage 6 = 5 stages
-    L += [f"meas tran cr trig v(c1) val={h} rise=2 targ v(c6) val={h} rise=2",
-          f"meas tran cf trig v(c1) val={h} fall=2 targ v(c6) val={h} fall=2",
+    # the stage rises when CLK falls, and falls when CLK rises
+    L += [f"meas tran cr trig v(clk) val={h} fall=2 targ v(g) val={h} rise=2",
+          f"meas tran cf trig v(clk) val={h} rise=2 targ v(g) val={h} fall=2",
+          f"meas tran g10 when v(g)={lo} rise=2",
+          f"meas tran g90 when v(g)={hi} rise=2",
+          "let gr = g90 - g10",
           "meas tran ich avg i(vch) from=2u to=4u",
           "meas tran icg avg i(vdd) from=2u to=4u"]
     # one period: CLK rises at 3 us (gap A: P2 group off -> P1 group on), falls at 4 us (gap B)
@@ -141,7 +144,7 @@ def clkgen_deck(proc, vdd, temp):
           f"meas tran r1 when v(p1)={h} rise=1 td=2.5u",
           f"meas tran tch when v(chop)={h} cross=1 td=2.5u",
           f"meas tran r1lo when v(p1)={lo} rise=1 td=2.5u",
-          "echo \"chain $&cr $&cf $&ich\"",
+          "echo \"chain $&cr $&cf $&gr $&ich\"",
           "echo \"gapa $&aoff0 $&aoff1 $&aoff2 $&aoff3 $&aon0 $&aon1 $&aon2 $&aon3\"",
           "echo \"gapb $&boff0 $&boff1 $&boff2 $&boff3 $&bon0 $&bon1 $&bon2 $&bon3\"",
           "echo \"edges $&f1 $&f1d $&f2 $&f2d $&r1 $&tch $&r1lo $&icg\"",
@@ -192,12 +195,12 @@ def strongarm(pt):
 def clkgen(pt):
     name, proc, vdd, temp = pt
     out = run(clkgen_deck(proc, vdd, temp))
-    cr, cf, ich = map(float, lines(out, "chain")[0])
+    cr, cf, gr, ich = map(float, lines(out, "chain")[0])
     ga = list(map(float, lines(out, "gapa")[0]))
     gb = list(map(float, lines(out, "gapb")[0]))
     f1, f1d, f2, f2d, r1, tch, r1lo, icg = map(float, lines(out, "edges")[0])
     return [(name, proc, vdd, temp,
-             cr / 5 * 1e9, cf / 5 * 1e9, -ich / 6 * 1e9,
+             cr * 1e9, cf * 1e9, gr * 1e9, -ich * 1e9,
              (min(ga[4:]) - max(ga[:4])) * 1e9, (min(gb[4:]) - max(gb[:4])) * 1e9,
              (f1d - f1) * 1e9, (f2d - f2) * 1e9, (r1lo - tch) * 1e9, (f1 - r1) * 1e9,
              -icg * 1e6)]
@@ -224,14 +227,14 @@ def main():
     print(f"wrote {fn}")
     fn = os.path.join(a.out, "delays_clkgen.csv")
     with open(fn, "w") as f:
-        f.write("# generated by sizing/delays.py (ngspice: stages of clkdlybuf4s50_1 with 350 fF "
-                "cap_mim_m3_1, and bq_clkgen, 100 fF a phase, 500 kHz); do not edit\n")
-        f.write("corner,process,vdd_v,temp_c,stage_rise_ns,stage_fall_ns,"
+        f.write("# generated by sizing/delays.py (ngspice: bq_clkgen's gap stage, nor3_1 into 518 fF "
+                "cap_mim_m3_1 and its inv_1 pair, and bq_clkgen, 100 fF a phase, 500 kHz); do not edit\n")
+        f.write("corner,process,vdd_v,temp_c,stage_rise_ns,stage_fall_ns,stage_ramp_ns,"
                 "stage_na,gap_p2off_p1on_ns,gap_p1off_p2on_ns,p1d_lag_ns,p2d_lag_ns,"
                 "chop_to_p1_ns,p1_high_ns,clkgen_ua\n")
         for rows in cg:
             for r in rows:
-                f.write("%s,%s,%g,%g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.5g,%.4g\n" % r)
+                f.write("%s,%s,%g,%g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.4g,%.5g,%.4g\n" % r)
     print(f"wrote {fn}")
 
 

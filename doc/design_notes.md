@@ -5,7 +5,7 @@ reads as one title line and device comments. Each section names its cell or deck
 
 ## bq_cmp.spice
 
-Ports: VDD VSS INP INN CLK RST Q QB INP, INN  differential input (OTA2's outputs, CM 0.70 .. 0.90 V, held during P1) CLK       comparator clock (CMPCLK): high = evaluate (fires on the rising edge), low = reset (StrongARM nodes precharged to VDD; the SR latch holds) RST       active-high preset, 1.8 V logic: forces Q = 0, QB = 1 whatever the StrongARM does (the loop reset leaves x2 = 0, where the StrongARM may stay metastable). RST is an addition to the architecture's port list (VDD VSS INP INN CLK Q QB). Q, QB     the bit: Q = 1 when INP > INN at the rising edge of CLK, held until the next one Sizes. The input pair sets offset, gain before regeneration and kickback; its source sits near VSS once the tail is on, so its VGS is about the input CM (0.70 .. 0.90 V). At L 0.5 um and VGS 0.8 V the gm/ID tables (nfet_01v8, VDS 0.5 V) give gm/ID 9.9 (tt), 14.3 (ss_cold), 7.5 (ff_hot); at the lowest CM (VGS 0.7 V, ss_cold) gm/ID 22.8 and 0.85 uA/um, still 1.7 uA a side at W 2 um, which discharges the 1.62 V precharge of a few fF in a few ns. The NMOS regeneration devices are minimum length: the delay budget (300 ns, row cmp_delay) is loose and their size only sets switched charge (current budget 0.5 uA at 500 kHz). Every PMOS is L 0.25 um: each sits off at full VDS for half of every clock, and the tables give 19.7 nA/um at L 0.15 against 0.004 nA/um at L 0.25 (pfet_01v8 ff_hot, VDS 1.0 V, VGS 0.05 V); at L 0.15 the cell drew 0.42 uA at ff_hot, 105 C, almost all of it leakage (0.05 uA at L 0.25). At L 0.25 the pfet still gives 49.5 uA/um at |VGS| 1.6 V (tt). Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py, ideal source, CM 0.8 V): CLK to the later of Q, QB at 1 uV is 9.2 ns at ss_cold -40 C (the slowest point; regeneration time constant 0.67 ns there), 3.2 ns at tt; every decision from 1 uV up is right. Against the 950 ns before P2 that leaves a margin of two orders, so the tail and regeneration devices are not sized for speed. Through the bench's 100 kohm and 200 fF source the 1 mV delay is 11.4 ns at ss_cold -40 C (benches/cmp_dec.sp). Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um. Q and QB each carry 55 fF of MIM: the bit slews over about 2.5 ns, so no time step across the phase edges beside BS can carry the latch from one state to the other (design-failure notes, the comparator's bit latch).
+Ports: VDD VSS INP INN CLK RST Q QB INP, INN  differential input (OTA2's outputs, CM 0.70 .. 0.90 V, held during P1) CLK       comparator clock (CMPCLK): high = evaluate (fires on the rising edge), low = reset (StrongARM nodes precharged to VDD; the SR latch holds) RST       active-high preset, 1.8 V logic: forces Q = 0, QB = 1 whatever the StrongARM does (the loop reset leaves x2 = 0, where the StrongARM may stay metastable). RST is an addition to the architecture's port list (VDD VSS INP INN CLK Q QB). Q, QB     the bit: Q = 1 when INP > INN at the rising edge of CLK, held until the next one Sizes. The input pair sets offset, gain before regeneration and kickback; its source sits near VSS once the tail is on, so its VGS is about the input CM (0.70 .. 0.90 V). At L 0.5 um and VGS 0.8 V the gm/ID tables (nfet_01v8, VDS 0.5 V) give gm/ID 9.9 (tt), 14.3 (ss_cold), 7.5 (ff_hot); at the lowest CM (VGS 0.7 V, ss_cold) gm/ID 22.8 and 0.85 uA/um, still 1.7 uA a side at W 2 um, which discharges the 1.62 V precharge of a few fF in a few ns. The NMOS regeneration devices are minimum length: the delay budget (300 ns, row cmp_delay) is loose and their size only sets switched charge (current budget 0.5 uA at 500 kHz). Every PMOS is L 0.25 um: each sits off at full VDS for half of every clock, and the tables give 19.7 nA/um at L 0.15 against 0.004 nA/um at L 0.25 (pfet_01v8 ff_hot, VDS 1.0 V, VGS 0.05 V); at L 0.15 the cell drew 0.42 uA at ff_hot, 105 C, almost all of it leakage (0.05 uA at L 0.25). At L 0.25 the pfet still gives 49.5 uA/um at |VGS| 1.6 V (tt). Delay against input: sizing/tables/delays_strongarm.csv (sizing/delays.py, ideal source, CM 0.8 V): CLK to the later of Q, QB at 1 uV is 13.4 ns at ss_cold -40 C (the slowest point; regeneration time constant 0.67 ns there), 5.1 ns at tt, with the 55 fF state guard on Q and QB (sizing/delays.py, 2026-12-24); every decision from 1 uV up is right. Against the 950 ns before P2 that leaves a margin of two orders, so the tail and regeneration devices are not sized for speed. Through the bench's 100 kohm and 200 fF source the 1 mV delay is 15.6 ns at ss_cold -40 C (benches/cmp_dec.sp, signoff sim cmp_dec, 2026-12-24). Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um. Q and QB each carry 55 fF of MIM: the bit slews over about 2.5 ns, so no time step across the phase edges beside BS can carry the latch from one state to the other (design-failure notes, the comparator's bit latch).
 
 ## bq_ota2.spice
 
