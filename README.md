@@ -44,7 +44,9 @@ whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff ru
 signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone, CI=true and
 an empty HOME, this machine (8 cores), started 2026-12-24 23:20 UTC; wall time 1412 s
 (24 minutes). It ended SIGNOFF OPEN: everything that failed is in signoff/pending (the
-unbuilt parts' rows and mod_offset_on_sigma).
+unbuilt parts' rows and mod_offset_on_sigma). A second clean-clone run on the commit that
+regenerated the delay tables (started 2026-12-24 23:46 UTC) also ended SIGNOFF OPEN, after
+1489 s; its conv256 at ff_hot, -40 C took 642 s and at tt, 27 C 373 s.
 
 Netlists: rows on bq_ota1 (ota1_dc_gain, ota1_pm_dm, ota1_pm_cm, ota1_gain_typ,
 ota1_gain_hot, ota1_settling, ota1_supply) and every whole-circuit run (conv256, power,
