@@ -14,7 +14,7 @@ xsi4p INN CHOPB GA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * input pair, ABBA units, lvt
 * lvt: VGS 0.63 against 0.73 V at ss_cold (L 0.5 tables), tail VDS ~0.14 V at VCM 0.73 V
-* gm/ID 20, L 0.5, lvt tt table: 0.99 uA/um -> W 1 a unit (weak inversion)
+* lvt tt table, L 0.5: gm/ID 20 at 0.99 uA/um; 0.75 uA a 1 um unit sits below it (weak inversion)
 xm1a1 FA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1a2 FA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1b1 FB GB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,7 +11,7 @@ xm1b1 FB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1
 xm1b2 FB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- NMOS finger (W 0.5, L 2): gm/ID 19 at L 2, VDS 0.2 (nfet_01v8 tt table): 0.35 uA/um ->
-* 0.125 uA a unit, weak inversion. Tail: 12 fingers (1.5 uA nominal).
+* 0.125 uA a finger, weak inversion. Tail: 12 fingers (1.5 uA nominal).
 xm0 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=12 ad=1.74 as=1.74 pd=18.96 ps=18.96
 
 * ---- PMOS sources: 9 PMOS fingers a side (1.125 uA)

@@ -290,7 +290,7 @@ ROWS = [  # bottom to top
 def row_width(row):
     if row.kind == "cap":
         return len(row.strings) * (CAP + 1.7) - 1.7 + 1.2
-    return 2 * (RING + MARG) + sum(string_width(st[1], st[2]) for st in row.strings) \
+    return 2 * (RING + MARG) + sum(string_width(l, s) for _, l, s, *_ in row.strings) \
         + 1.5 * (len(row.strings) - 1)
 
 

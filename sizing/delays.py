@@ -120,7 +120,7 @@ def clkgen_deck(proc, vdd, temp):
           "xsb sa 0 0 vch vch sb sky130_fd_sc_hd__inv_1"]
     lo, hi, h = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
     L += [".option reltol=1e-4", ".tran 10n 5.9u",
-          ".save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(g) v(sb) i(vdd) i(vch)",
+          ".save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db) v(p2d) v(p2db) v(chop) v(g) i(vdd) i(vch)",
           ".control", "run"]
     # the stage rises when CLK falls, and falls when CLK rises
     L += [f"meas tran cr trig v(clk) val={h} fall=2 targ v(g) val={h} rise=2",
