@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Reads one conversion written by a conversion deck and prints its figures.
 
-    python3 benches/conv_post.py FILE [N] [--temp]
+    python3 benches/conv_post.py FILE [N] [--temp] [--ctrl CTRLFILE]
 
 FILE is the deck's wrdata output (in $SIGNOFF_DIR when run by signoff), with the columns
 time, bs, loop_rst, p1, p2, vinp, vinn, vrefp, vrefn, vcm, x1p, x1n, x2p, x2n and, where the
@@ -13,7 +13,10 @@ The conversion, as bq_sdm defines it:
 - decision k (k = 1 .. N) is taken on the rising edge of the k-th P1 after that P2 and
   steers integration k, the P2 that follows: it is read at that P2's rising edge and at its
   middle, and must be at a logic level (within 10 % of a rail) at both;
-- count = the number of ones among the N decisions;
+- count = the number of ones among the N decisions; with --ctrl (a deck that runs bq_ctrl
+  through d_cosim and writes time, DONE, BUSY and COUNT as one number), count is bq_ctrl's
+  COUNT read 20 ns after DONE's first rising edge, and the ones seen at the comparator
+  (count_bits) must equal it, or count_error is left out (design review R9);
 - vin = the mean of VINP - VINN at the instants the input samples of integrations 1 .. N
   are frozen (P1 falling); vin_mean_v is its time mean over the same window (design review
   R4: the two differ by the sampling dip);
@@ -71,13 +74,48 @@ def first_after(times, t0):
     return later[0]
 
 
+def read_ctrl(path, half, t_rel, t_last):
+    """bq_ctrl's COUNT at DONE: columns time, done, busy, count (wr_singlescale)."""
+    if not os.path.exists(path):
+        fail(f"no bq_ctrl output {path}")
+    raw = np.loadtxt(path)
+    if raw.ndim != 2 or raw.shape[1] != 4:
+        fail(f"{path}: expected 4 columns (time, done, busy, count), found {raw.shape}")
+    t, done, busy, cnt = raw.T
+    rise = edges(t, done, half, rising=True)
+    if len(rise) != 1:
+        fail(f"DONE rose {len(rise)} times, expected once")
+    if rise[0] < t_last:
+        fail(f"DONE rose at {rise[0] * 1e6:.3f} us, before the last decision was used")
+    t_read = rise[0] + 20e-9
+    if t_read > t[-1]:
+        fail("the run ends before COUNT can be read after DONE")
+    value = float(np.interp(t_read, t, cnt))
+    if abs(value - round(value)) > 1e-6:
+        fail(f"COUNT at DONE is {value}, not a whole number")
+    # BUSY high over the whole conversion, from the loop reset's release to DONE
+    win = (t > t_rel) & (t < rise[0] - 5e-9)
+    busy_ok = bool(np.all(busy[win] > half))
+    return int(round(value)), busy_ok
+
+
 def main():
     if len(sys.argv) < 2:
         fail("usage: conv_post.py FILE [N] [--temp]")
     path = sys.argv[1]
     if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    args = [a for a in sys.argv[2:] if not a.startswith("--")]
+    argv = sys.argv[2:]
+    ctrl_path = None
+    if "--ctrl" in argv:
+        i = argv.index("--ctrl")
+        if i + 1 >= len(argv):
+            fail("--ctrl needs a file")
+        ctrl_path = argv[i + 1]
+        del argv[i:i + 2]
+        if not os.path.isabs(ctrl_path) and "SIGNOFF_DIR" in os.environ:
+            ctrl_path = os.path.join(os.environ["SIGNOFF_DIR"], ctrl_path)
+    args = [a for a in argv if not a.startswith("--")]
     n = int(args[0]) if args else 256
     want_temp = "--temp" in sys.argv[2:]
     if not os.path.exists(path):
@@ -155,6 +193,17 @@ def main():
         missing = int(np.sum(state[1:] < 0) + np.sum((state[1:] >= 0) & (state[1:] == state[:-1])))
         print(f"chop_missing = {missing}")
     count = int(sum(bits))
+    ctrl_ok = True
+    if ctrl_path is not None:
+        count_bits = count
+        count, busy_ok = read_ctrl(ctrl_path, half, rel, int_r[-1])
+        print(f"count_bits = {count_bits}")
+        if count != count_bits:
+            ctrl_ok = False
+            print(f"conv_post: bq_ctrl's COUNT {count} differs from the {count_bits} ones at the comparator")
+        if not busy_ok:
+            ctrl_ok = False
+            print("conv_post: BUSY was not high from the loop reset's release to DONE")
     print(f"count = {count}")
     print(f"vin = {vin:.6f}")
     print(f"vin_mean_v = {vin_mean:.6f}")
@@ -166,7 +215,9 @@ def main():
         print(f"temp_read_c = {t_read:.3f}")
     # a circuit that fails these prints its other figures but no count_error (the row
     # then has no value and fails); the run itself is sound, so the exit code stays 0
-    if bad:
+    if not ctrl_ok:
+        print("conv_post: the conversion control disagrees with the loop: no count_error")
+    elif bad:
         print(f"conv_post: {bad} decisions were not at a logic level: no count_error")
     elif drift > 0.1:
         print(f"conv_post: the input moved {drift:.3f} % over the conversion: the PTAT had not settled; no count_error")
