@@ -9,14 +9,17 @@ SHELL := /bin/bash
 CONFIG := signoff/bisque.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: help setup tables layout convert sim test pytest signoff pending clean
+.PHONY: help setup tables layout convert convert4096 reading sim test pytest signoff pending clean
 
 help:
 	@echo "make setup     install what the benches and tests use (apt, pip)"
 	@echo "make tables    rebuild the gm/ID and delay tables in sizing/tables"
 	@echo "make layout    draw build/gds/bq_ota1.gds (gdstk)"
 	@echo "make convert   one 256-clock conversion of the whole circuit at tt, 27 C"
+	@echo "make convert4096  one 4096-clock conversion at tt, 27 C (hours, outside CI)"
+	@echo "make reading   refit the reading function f into model/reading.json (tt, no mismatch)"
 	@echo "make sim BENCH=name [CORNER=tt]   one bench at one corner"
+	@echo "make flow      bq_ctrl through the stock OpenROAD flow; rewrites cells/bq_ctrl_gl.spice"
 	@echo "make test      the project's tests and the sign-off run"
 
 setup:
@@ -36,9 +39,25 @@ convert: setup
 	signoff sim $(CONFIG) conv256 --corner tt --at temp=27 | grep -E "^conv256|count_error"
 
 
+# one 4096-clock conversion of the whole circuit through bq_ctrl at tt, 27 C: about 4 hours
+# on one thread, outside CI; its result is in the README
+convert4096:
+	signoff sim signoff/long.toml conv4096 --corner tt | tee build/convert4096.log
+
+# bq_ctrl through the stock OpenROAD flow in build/ctrl_flow (about 2 minutes on 2 threads):
+# prints its figures and rewrites the generated gate-level netlist cells/bq_ctrl_gl.spice
+.PHONY: flow
+flow:
+	bash flow/ctrl_flow.sh --update
+
 CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the reading function and the trim's target, a design constant (design review R19)
+reading:
+	signoff sim $(CONFIG) model_fit --corner tt --samples 0
+	cp build/signoff/bisque.sim.model_fit/spec/model_fit/tt/reading.json model/reading.json
 
 pytest:
 	$(PYTHON) -m pytest -q tests

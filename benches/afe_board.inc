@@ -1,7 +1,8 @@
 * afe_board: the board around bq_afe in the whole-circuit decks (architecture, bench reference)
 * reference: Vref for mu unchanged at RL (RL/R1 ln 64 = 10/6 ln 8; 0.85 V at 14/6 ln 8)
 .param vref={0.85*10/14}
-vdd vdd 0 {vdd}
+* the supply as a flat PWL, so that a deck can ramp it (conv_ramp)
+vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 * reference pins: 1 kohm, 5 pF each
 vrp vrp_src 0 {0.8+vref/2}
 vrn vrn_src 0 {0.8-vref/2}

@@ -73,13 +73,16 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - Row 5 does not close: rounding, reading error and carry DNL.
      - high
      - carry DNL ≤ 0.18 LSB at 3 sigma; confirming read may step one code.
-     - project row ``dac_carry_dnl`` (20 samples). The trim's pytest cases and model_trim are
-       not built (issue of the model and trim).
+     - project row ``dac_carry_dnl`` (20 samples); tests/test_trim.py (codes that must come
+       out exactly, steps, codes 0 and 63, refused reads); locked row ``trim_residual``
+       (model_trim, 3 corners x 20 samples).
    * - R9
      - The product's conversion control is in no gating run.
      - high
      - bq_ctrl through d_cosim in conv256 and model_match.
-     - not built (issue of the control; signoff/pending: bq_ctrl, d_cosim).
+     - conv256 reads COUNT from bq_ctrl (Icarus in d_cosim) at DONE and voids count_error
+       where it differs from the ones at the comparator; model_match runs the same deck;
+       locked row ``ctrl_bench`` (the Icarus bench) and its planted logic fault.
    * - R10
      - One whole-circuit run took 65 to over 90 minutes; CI took 100 of its 120 minutes.
      - high
@@ -144,15 +147,18 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - The trim's target ignored the residue of the reads it takes.
      - high
      - target N mu_ideal(T0) plus the centre of the model's residue band.
-     - not built (issue of the model and trim: a trim pytest case 2 counts from mu_ideal;
-       trim_residual on the model).
+     - tests/test_trim.py (a part 2 counts above and one 2 counts below mu_ideal, accepted
+       without a step); locked row ``trim_residual`` on the model (the target's centre from
+       model/reading.json, refit and checked by project row ``reading_current``).
    * - R19
      - The error budget did not close at 105 C (3.4 K against 3 K).
      - high
      - every term its own line; a fixed reading polynomial; chain_supply ≤ 0.05 %, S2D
        offset sigma ≤ 100 uV, chopped modulator offset sigma ≤ 100 uV.
      - project rows ``chain_supply``, ``ptat_offset_sigma``, ``s2d_offset_sigma``,
-       ``mod_offset_on_sigma``; model_trim is not built (issue of the model).
+       ``mod_offset_on_sigma``; locked row ``trim_error`` (model_trim over 3 corners x 20
+       samples x 3 supplies, read through the fixed f of model/reading.json), with the
+       error's parts printed by model_trim (README, error budget).
    * - R20
      - The S2D's cascoded mirrors do not fit at 1.62 V, 105 C, code 63 with RL = 125 kohm.
      - high
@@ -162,7 +168,8 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - A host holding START only until DONE is low may lose a short START after RST_N.
      - high
      - the host holds START until BUSY is high; BUSY a pin.
-     - not built (issue of the control: bq_ctrl's bench).
+     - locked row ``ctrl_bench``: the Icarus bench's START of one host cycle held only until
+       BUSY right after RST_N.
    * - R22
      - The simulation budget did not add up; an integer count cannot judge an option change.
      - medium
@@ -174,13 +181,15 @@ Severity: *high*, the converter misses a row of the specification or converts wr
        stability and the logic.
      - high
      - locked rows count256_tt, ota2_pm_dm, ota2_pm_cm, ptat_loop_pm and the control's.
-     - the rows themselves; ``ptat_loop`` bench for ptat_loop_pm; the control's rows pending
-       until bq_ctrl is built.
+     - the rows themselves; ``ptat_loop`` bench for ptat_loop_pm; ``ctrl_test`` (Icarus) for
+       ctrl_bench and ctrl_reset, ``ctrl_flow`` (OpenROAD, OpenSTA) for ctrl_route,
+       ctrl_slack_slow and ctrl_slack_fast.
    * - case 1
      - A part trimmed at 1.8 V and used from 1.62 to 1.98 V: mirror VDS follows VDD.
      - high
      - cascodes in the chain; S2D common mode independent of VDD (as R12).
-     - project row ``chain_supply``; model_trim's supply loop is not built (issue of the model).
+     - project row ``chain_supply``; locked row ``trim_error``: model_trim trims each part at
+       1.8 V and reads it at 1.62, 1.8 and 1.98 V with the same code.
    * - case 2
      - OTA1's margin may differ between the P1 and the P2 networks.
      - medium
@@ -190,11 +199,13 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - The settling wait before counting has no length.
      - high
      - bq_ctrl holds LOOP_RST ≥ 32 clocks after START.
-     - not built (issue of the control: a START during the supply ramp checked against a
-       settled conversion); conv256 voids count_error when its input moved over the
-       conversion.
+     - project row ``count_ramp`` (conv_ramp: START during the supply ramp, the count judged
+       against 256 vin/vref of the same run with its input settled); locked row
+       ``ctrl_bench`` (LOOP_RST held at least 32 clocks before every release); conv256
+       voids count_error when its input moved over the conversion.
    * - case 4
      - DONE undefined between conversions: a trim read can take a stale COUNT.
      - high
      - DONE falls when START is accepted and rises once COUNT is valid; BUSY a pin.
-     - not built (issue of the control: bq_ctrl's bench).
+     - locked row ``ctrl_bench``: DONE stays high until the next accepted START, COUNT stable
+       while DONE is high, BUSY and DONE never both high.

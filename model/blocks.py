@@ -78,10 +78,9 @@ def _need(figs, key, deck):
 # can land on another branch (its zero state, or the start-up engaged), and DC sweeps of
 # temperature jump between branches (design-failure notes, the model's chain runs). The
 # chain is therefore run as the product starts: a transient from a supply ramp at each
-# temperature and supply, read once settled. The code's effect is taken from operating points
-# at 27 C seeded with every node of the settled transient (checked against it), one for each code the trim writes: by
-# superposition of single bits the chain's code steps come out up to 0.3 LSB off (the bits
-# share nodes), so each code is run as written.
+# temperature and supply, read once settled. Each code the trim writes is run as written:
+# the settled chain at 27 C, code 32, with the new code applied (by superposition of single
+# bits the code steps come out up to 0.3 LSB off, as the bits share nodes).
 SETTLE = 600e-6          # from the supply ramp: the DAC's low-bit line starts in about 500 us
 TEMPS = (-40, 0, 27, 65, 105)
 SUPPLY_TEMPS = (-40, 27, 105)
@@ -137,22 +136,31 @@ def _state_at_end(path):
     return out
 
 
+CODE_SETTLE = 400e-6    # after the code is written: the bits' cascode nodes carry nA (about 250 us)
+
+
 def chain_code_deck(temp, vdd, state, code):
-    ns = [f"v({n})={v:.6f}" for n, v in state.items()]
-    nodeset = ""
-    for i in range(0, len(ns), 6):
-        nodeset += (".nodeset " if i == 0 else "+ ") + " ".join(ns[i:i + 6]) + "\n"
-    return "\n".join([f"vdd vdd 0 {vdd}", "vcode code 0 32", CHAIN, nodeset, ".control",
-                      "set num_threads=1", f"option temp={temp}", "op",
-                      "let vin_op = v(vinp) - v(vinn)", "print vin_op",
-                      f"alter vcode dc={code}", "op", "let vin_code = v(vinp) - v(vinn)",
-                      "print vin_code", ".endc"])
+    """The chain at 27 C started from the settled transient's state at code 32 (.ic on every
+    node but the code's), the new code written at t = 0; read after CODE_SETTLE, with a check
+    that it no longer moves. A transient, not an operating point: from code 32, an operating
+    point at code 31 (every bit flipped) fell to the core's zero state."""
+    skip = {f"t{b}" for b in range(6)} | {f"xdac.tb{b}" for b in range(6)}
+    ic = [f"v({n})={v:.6f}" for n, v in state.items() if n not in skip]
+    lines = [f"vdd vdd 0 {vdd}", f"vcode code 0 {code}", CHAIN]
+    for i in range(0, len(ic), 6):
+        lines.append((".ic " if i == 0 else "+ ") + " ".join(ic[i:i + 6]))
+    lines += [".option method=gear", ".control", "set num_threads=1", f"option temp={temp}",
+              f"tran 0.2u {CODE_SETTLE:.9g} 0 2u uic", "let vin = v(vinp) - v(vinn)",
+              f"meas tran vin_a find vin at={CODE_SETTLE * 0.75:.9g}",
+              f"meas tran vin_code find vin at={CODE_SETTLE - 1e-9:.9g}", ".endc"]
+    return "\n".join(lines)
 
 
 def chain_code(ch, code, workdir):
-    """Vin at a trim code at 27 C and the nominal supply: an operating point seeded with the
-    settled transient's nodes (its code 32 checked against the transient), then the code
-    written. Run when the trim writes a code, as a part is read after each write."""
+    """Vin at a trim code at 27 C and the nominal supply, as the trim writes it: the settled
+    chain at code 32 with the new code written, read once it has settled (CODE_SETTLE). The
+    value must lie within 3 % of the DAC's law g(code) / g(32) of code 32's, or the run
+    fails (a core that dropped out, or a bit that did not steer)."""
     if not (isinstance(code, (int, np.integer)) and 0 <= code <= 63):
         raise BlockRunError(f"chain code {code!r}: not a code of 0 .. 63")
     code = int(code)
@@ -161,13 +169,17 @@ def chain_code(ch, code, workdir):
     sub = os.path.join(workdir, f"chain_code_{code}")
     os.makedirs(sub, exist_ok=True)
     figs = run_deck("chain_code", chain_code_deck(27, ch["vdd_nom"], ch["state"], code), sub)
-    vop = _need(figs, "vin_op", "chain_code")
-    if abs(vop / ch["v27"] - 1) > 2e-4:
-        raise BlockRunError(f"chain code {code}: operating point {vop:.5f} V against the "
-                            f"transient's {ch['v27']:.5f} V (another branch)")
+    a = _need(figs, "vin_a", "chain_code")
     v = _need(figs, "vin_code", "chain_code")
-    ch["codes"][code] = v * ch["v27"] / vop
-    return ch["codes"][code]
+    law = (0.92 + 0.0025 * code) / (0.92 + 0.0025 * 32)
+    if abs(v / (ch["v27"] * law) - 1) > 0.03:
+        raise BlockRunError(f"chain code {code}: Vin {v:.5f} V against {ch['v27'] * law:.5f} V "
+                            f"from the DAC's law: the chain left its operating branch")
+    if abs(v / a - 1) > 2e-5:
+        raise BlockRunError(f"chain code {code}: Vin still moves {abs(v / a - 1) * 100:.4f} % "
+                            f"over the last {CODE_SETTLE * 0.25 * 1e6:.0f} us")
+    ch["codes"][code] = v
+    return v
 
 
 def chain(vdd_nom, workdir):
@@ -195,14 +207,13 @@ def chain(vdd_nom, workdir):
 
 
 def vin_at(ch, code, vdd, temp, workdir=None):
-    """Vin at a code, supply and temperature. Code 32 at the nominal supply along temperature
-    (a cubic through the simulated temperatures); another supply scales it by its ratio to the
-    nominal supply, interpolated over the temperatures where both were run; a code scales it
-    by its ratio to code 32 at 27 C. The DAC's code ratios are taken at 27 C: their drift with
+    """Vin at a code, supply and temperature. Code 32 at the corner's own supply along
+    temperature (a cubic in Vin/T through the five temperatures run); another supply scales
+    it by its ratio to the corner's supply, interpolated over the three temperatures where
+    both were run; a code scales it by its ratio to code 32 at 27 C (run as an operating
+    point when first asked for). The DAC's code ratios are taken at 27 C: their drift with
     temperature is not simulated (the signal-chain mirrors' drift is, in code 32's runs)."""
-    nom = round(1.8, 3)
-    if nom not in ch["vin"]:
-        nom = min(ch["vin"], key=lambda k: abs(k - 1.8))
+    nom = round(ch["vdd_nom"], 3)
     t_n = np.array(ch["vin_temps"][nom], float)
     v_n = np.array(ch["vin"][nom])
     coef = np.polyfit(t_n, v_n / (t_n + 273.15), min(3, len(t_n) - 1))
@@ -344,8 +355,8 @@ def ota1(temps, workdir):
 # ---------------------------------------------------------------------------------------------
 # Comparator offset and hysteresis
 
-CMP_STEP = 1e-3
-CMP_SPAN = 20e-3
+CMP_STEP = 2e-3
+CMP_SPAN = 60e-3
 
 
 def comparator_deck():
@@ -385,16 +396,19 @@ def comparator(workdir):
     figs = run_deck("comparator", body, workdir)
     bits = [_need(figs, f"q{k}", "comparator") > 0 for k in range(len(levels))]
     n = len(levels) // 2
-    up = [lv for lv, b in zip(levels[:n + 1], bits[:n + 1]) if b]
-    down = [lv for lv, b in zip(levels[n:], bits[n:]) if not b]
-    if not up or not down or bits[0] or not bits[n] or bits[-1]:
-        raise BlockRunError("comparator: no threshold inside +-20 mV (see comparator.log)")
-    th_up = up[0]            # first level read as 1 going up
-    th_down = down[0]        # first level read as 0 going down
-    # threshold between the last 0 and the first 1 (up), the last 1 and the first 0 (down)
+    up_lv, up_b = levels[:n + 1], bits[:n + 1]
+    dn_lv, dn_b = levels[n:], bits[n:]
+    # near its threshold the latch repeats or alternates its last decisions (its nodes keep
+    # some charge through reset), so the threshold is a band: going up, the level from which
+    # every decision is a one; going down, the level from which every decision is a zero
+    th_up = next((up_lv[i] for i in range(len(up_b)) if all(up_b[i:])), None)
+    th_down = next((dn_lv[i] for i in range(len(dn_b)) if not any(dn_b[i:])), None)
+    if th_up is None or th_down is None or up_b[0] or dn_b[-1]:
+        raise BlockRunError(f"comparator: no threshold inside +-{CMP_SPAN * 1e3:.0f} mV "
+                            f"(see comparator.log)")
     t_up = th_up - CMP_STEP / 2
     t_down = th_down + CMP_STEP / 2
-    return {"offset_v": 0.5 * (t_up + t_down), "hysteresis_v": t_up - t_down,
+    return {"offset_v": 0.5 * (t_up + t_down), "hysteresis_v": max(t_up - t_down, 0.0),
             "step_v": CMP_STEP}
 
 

@@ -54,8 +54,8 @@ def circuit(wd):
     if proc.returncode != 0:
         sys.exit(f"model_match: the whole-circuit run exited {proc.returncode} (conv256.log)")
     post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "conv_post.py"),
-                           os.path.join(wd, "conv256.txt"), str(N), "--ctrl",
-                           os.path.join(wd, "conv256_ctrl.txt")],
+                           os.path.join(wd, "conv.txt"), str(N), "--ctrl",
+                           os.path.join(wd, "conv_ctrl.txt")],
                           cwd=ROOT, capture_output=True, text=True)
     print(post.stdout.rstrip())
     if post.returncode != 0:

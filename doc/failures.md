@@ -369,3 +369,53 @@ Its nodes carried a few fF, so both states satisfied that step's equations and N
 the other one, as the divider's slave did before.
 Fix: 55 fF of MIM on Q and QB (about 2.5 ns of slew through the 0.84 um stacks), so no step
 across the phase edges can carry the bit over.
+
+# Model, control and flow round
+
+## The chain's operating point from DC: other branches
+Cause: the model first took the PTAT-DAC-S2D chain's Vin from DC analyses (an operating point
+with the core's nodesets, then DC sweeps of temperature, supply and code). bq_ptat is
+self-biased with a start-up latch that has hysteresis, so DC has more than one solution:
+fresh operating points at -40 C or 1.8 V landed at 0.30 V where the transient gives 0.2848 V
+(tt sample 1), or in the zero state; temperature sweeps of 2.5 K steps jumped between
+branches (0.36 V to 0.15 mV and back) and ran gmin stepping at nearly every point (minutes
+a sweep); a code step of 32 at once dropped the core to its zero state. A pseudo-transient
+operating point (optran) did the same at 1.8 V.
+Fix: the chain is run as the product starts: a transient from a 10 us supply ramp at each
+temperature and supply (0.6 ms, where the DAC's low-bit line has settled; a run whose Vin
+still moves by 0.02 % in its last 100 us fails), eleven of them in 9 s. Only the code runs
+stay DC: an operating point at 27 C seeded with every node of the settled transient, checked
+against it to 0.02 %, then the code written.
+
+## The DAC's code steps are not the sum of its bits
+Cause: with Vin at code 0 and each bit alone, superposition misses code 63 by 0.069 % and
+codes 15, 31, 47 by 0.05 .. 0.16 LSB (tt, no mismatch): the bits share nodes, and a bit's
+current moves with the others'. A quadratic in the summed current did not fit (0.017 %).
+First fix, failed: each code the trim writes run as an operating point from code 32's
+(ngspice alter, then op). From code 32, code 31 (every bit flipped) fell to the core's zero
+state: Vin 13 uV (tt sample 6, model_trim of 2026-12-25 02:08 UTC), and the trim, reading
+nothing, stepped back; six of 60 parts gave residuals of 0.25 to 100 %.
+Second fix, failed: a 40 us transient from code 32's settled state with the new code: the
+bits' cascode source nodes carry nA and settle in about 250 us (tt sample 1, code 39: 0.3540
+V at 50 us, 0.36284 at 100 us, 0.363935 at 200 us, 0.363943 V from 300 us on).
+Fix: the same transient over 400 us, read at its end and checked to move under 0.002 % in
+its last 100 us and to lie within 3 % of the DAC's law (about 1 s a code).
+
+## The comparator's threshold is a band
+Cause: the model's first comparator run (a staircase of 1 mV steps over +-20 mV, one level a
+clock) found no threshold for tt sample 4: near it the latch repeated or alternated its
+decisions (1 1 0 0 0 1 1 1 0 0 0 0 1 1 1 ...) over most of the span, as its nodes keep some
+charge through reset.
+Fix: +-60 mV in 2 mV steps; the threshold going up is the level from which every decision is
+a one, going down the level from which every decision is a zero; the model takes their mean
+as the offset and their distance as the hysteresis. Not mended in bq_cmp: in the loop x2
+moves by tens of mV a clock and the rows on the comparator are met.
+
+## d_cosim doubles the whole circuit's time points
+Cause: with bq_ctrl in Icarus through d_cosim, a 40 us slice of conv256 took 91 s against 42 s
+(tt, one thread). The slowdown is ngspice's, not the logic's: a lone adc_bridge on a node
+that never moves gave the same count of time points (2380 against 1032 in 12 us; 1647 with
+the trapezoidal rule), with steps of 10 .. 50 ps at each clock edge where the deck without
+event nodes takes 80 .. 500 ps. KLU and trtol made no difference.
+Not mended: the whole-circuit benches now take about twice the architecture's 10 minutes at
+tt (bench minutes 30 for conv256, conv_ramp and model_match); README, run times.
