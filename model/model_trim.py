@@ -4,8 +4,10 @@
     1. block runs at this corner and sample give the part (model/part.py);
     2. the trim procedure (trim/bq_trim.py) trims it once at T0 = 27 C and 1.8 V, reading
        4096-clock conversions of the model (noise on) and writing codes to it;
-    3. residual_pct: |mu(T0, 1.8 V, code) / mu_ideal(T0) - 1| in percent, the gain error left
-       at the trim temperature (row 5; the tester's +-0.5 C is outside it);
+    3. residual_pct: |mu_eff(T0, 1.8 V, code) / mu_ideal(T0) - 1| in percent, the gain error
+       left at the trim temperature (row 5; the tester's +-0.5 C is outside it), mu_eff the
+       part's whole transfer from a noiseless conversion with the loop's residue taken out
+       (chain, capacitor ratio, leak; model/part.py);
     4. error_max_c: the largest |f(count / N) - T| over -40, 0, 27, 65 and 105 C at 1.62, 1.8
        and 1.98 V, each a 4096-clock conversion with the trimmed code (row 6);
     5. noise_rms_c: the spread (rms) of f(count / N) over 16 conversions at T0 and 1.8 V that
@@ -61,9 +63,9 @@ def main():
     except TrimError as e:
         print(f"model_trim: the trim refused this part: {e}")
         code = state["code"]
-    residual = (p.mu(mp.T0, 1.8, code) / mu_t0 - 1) * 100
+    residual = (p.mu_eff(mp.T0, 1.8, code) / mu_t0 - 1) * 100
     print(f"residual_pct = {abs(residual):.5f}")
-    print(f"untrimmed_gain_pct = {(p.mu(mp.T0, 1.8, 32) / mu_t0 - 1) * 100:.4f}")
+    print(f"untrimmed_gain_pct = {(p.mu_eff(mp.T0, 1.8, 32) / mu_t0 - 1) * 100:.4f}")
     # ---- the error after trim over temperature and supply, and its parts:
     #   trimres: the gain error left at T0, alone:  f(mu_ideal(T) (1 + residual)) - T
     #   chain:   the chain's own error at 1.8 V (offsets, mirror drift, curvature, load)

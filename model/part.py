@@ -60,6 +60,16 @@ class Part:
                              e_ref=sdm.ref_settling(c["cr1"], C_PIN, R_SRC, T_PHASE),
                              sigma_n=sig)
 
+    def mu_eff(self, temp, vdd, code, n=4096):
+        """The part's whole transfer as a continuous number: a noiseless reset conversion's
+        count with integrator 1's residue taken out (the charge balance), over N. It carries
+        the chain, the capacitor ratio Cs1/Cr1 and the loop's leak; the count itself would
+        round it to a count."""
+        mod = self.modulator(temp)
+        cnt, x1_0, x1_n = mod.convert([self.vin_s(temp, vdd, code)], VREF, n, want_x1=True)
+        vref_s = VREF * (1 - mod.e_ref)
+        return float((cnt[0] + mod.cf1 * (x1_n[0] - x1_0[0]) / (mod.cr1 * vref_s)) / n)
+
     def count(self, temp, vdd, code, n, rng=None):
         return int(self.modulator(temp).convert([self.vin_s(temp, vdd, code)], VREF, n, rng)[0])
 
