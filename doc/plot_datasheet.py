@@ -9,7 +9,7 @@ the run on each plot (command, date). Writes, in doc/:
                           for every corner, mismatch sample and supply that model_trim ran
                           (row 6), read from each run's command.log
     count_vs_temp.png     the whole circuit's 256-clock count against temperature at each
-                          corner (conv256, COUNT from bq_ctrl), with the reading function's
+                          corner (conv256, COUNT from bq_ctrl, read from each run's post.log), with the reading function's
                           N mu_ideal(T) (model/reading.json)
 A run folder without these runs ends the script non-zero.
 """
@@ -81,7 +81,7 @@ def error_plot(run_dir, run):
 
 
 def count_plot(run_dir, run):
-    logs = sorted(glob.glob(os.path.join(run_dir, "spec", "conv256", "*", "run.log")))
+    logs = sorted(glob.glob(os.path.join(run_dir, "spec", "conv256", "*", "post.log")))
     pts = []
     for path in logs:
         where = os.path.basename(os.path.dirname(path))

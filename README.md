@@ -46,49 +46,50 @@ said there and in the design-failure notes.
 
 Every row of the specification (the locked limits) and the project's own rows, from one
 whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff run
-signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone, CI=true and
-an empty HOME, this machine (8 cores), started 2026-12-24 23:20 UTC; wall time 1412 s
-(24 minutes). It ended SIGNOFF OPEN: everything that failed is in signoff/pending (the
-unbuilt parts' rows and mod_offset_on_sigma). A second clean-clone run on the commit that
-regenerated the delay tables (started 2026-12-24 23:46 UTC) also ended SIGNOFF OPEN, after
-1489 s; its conv256 at ff_hot, -40 C took 642 s and at tt, 27 C 373 s.
+signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone of commit
+d9dcea6, CI=true and an empty HOME, this machine (8 cores), started 2026-12-25 03:54 UTC;
+wall time 3385 s (56 minutes). It ended SIGNOFF OPEN: everything that failed is in
+signoff/pending (power, whose bench does not run the counter yet; mod_offset_on_sigma; and
+count_ramp). Both configurations' faults passed: the layout fault (LVS), the start-up fault
+(ptat_settle), the logic fault (ctrl_bench) and the capacitor-ratio fault (model_trim_tt).
+The datasheet (doc/datasheet.md) gives the same rows with what each was simulated on.
 
-Netlists: rows on bq_ota1 (ota1_dc_gain, ota1_pm_dm, ota1_pm_cm, ota1_gain_typ,
-ota1_gain_hot, ota1_settling, ota1_supply) and every whole-circuit run (conv256, power,
-sdm_swing, mod_offset) simulate the extracted OTA1 (Magic, capacitance only, from
-build/gds/bq_ota1.gds); every other row is on the schematic netlists; the model's rows
-(trim_residual, trim_error, the stretch rows, model_match) are not built. bq_ota1's own
-configuration passed in the same run: drc, lvs, pex, its DC gain on the extraction and its
-layout fault (pair gates swapped, caught by LVS).
+Netlists: rows on bq_ota1 and every whole-circuit run (conv256, conv_ramp, model_match,
+power, sdm_swing, mod_offset) simulate the extracted OTA1 (Magic, capacitance only); conv256,
+conv_ramp and model_match run bq_ctrl's RTL in Icarus through d_cosim; the model's rows
+(trim_residual, trim_error, the stretch rows, model_trim_tt, reading_current) run the model
+on block runs of the cells at each corner and sample; ctrl_bench and ctrl_reset are logic
+simulation, ctrl_route and the slack rows the routed block in OpenSTA; every other row is on
+the schematic netlists.
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-24 23:20 UTC, 8 cores, 24 min. Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6). Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state |
 |---|---|---|---|---|---|
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9539 counts | ss_cold temp=-40 | met |
-| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 0.1705 counts | tt | met |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9651 counts | ss_cold temp=-40 | met |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.167 counts | tt | met |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met |
 | ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.65 us | ss_cold temp=105 | met |
-| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | | | pending (not measured) |
-| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | | | pending (not measured) |
-| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | | | not measured |
-| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | | | not measured |
+| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1306 % | ss_cold sample 19 | met |
+| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.616 C | ff_hot sample 1 | met |
+| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.616 C | ff_hot sample 1 | stretch, missed |
+| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 17 | stretch, missed |
 | power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | | | pending (not measured) |
-| model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | | | pending (not measured) |
+| model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=-40 | met |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported |
 | mod_offset_chop_off | modulator input-referred offset, chopping off, sigma | reported | 1.543e+04 uV | tt, sigma of 20 samples | reported |
 | mod_offset_chop_on | modulator input-referred offset, chopping on, sigma | reported | 234.9 uV | tt, sigma of 20 samples | reported |
-| ctrl_bench | bq_ctrl self-checking bench: failed checks | ≤ 0 checks | | | pending (not measured) |
-| ctrl_reset | bq_ctrl reset test: outputs unknown after reset | ≤ 0 outputs | | | pending (not measured) |
-| ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | | | pending (not measured) |
-| ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | | | pending (not measured) |
-| ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | | | pending (not measured) |
+| ctrl_bench | bq_ctrl self-checking bench: failed checks | ≤ 0 checks | 0 checks | tt | met |
+| ctrl_reset | bq_ctrl reset test: outputs unknown after reset | ≤ 0 outputs | 0 outputs | tt | met |
+| ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | 0 violations | tt | met |
+| ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met |
+| ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met |
 | startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met |
 | dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.09342 % | ss_cold | met |
 | dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.1453 LSB | tt, 3sigma of 20 samples | met |
@@ -117,36 +118,59 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-24 23:20 UTC, 8 cores, 24 min. Va
 | int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met |
 | mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending |
 | chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9588 counts | tt sample 1 | met |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9553 counts | tt sample 1 | met |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) |
+| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met |
+| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00184 % | tt | met |
 
-Design review findings and their guards: doc/design_review.rst. Design failures and the
-attempts on every missed row: doc/failures.md. Crossings (outside CI): doc/crossings.md.
-The longer reasoning behind each cell: doc/design_notes.md.
+model_match: the model's count and the whole circuit's (bq_ctrl's COUNT) at tt differ by one
+count at -40, 27 and 105 C (119 / 120, 153 / 154, 192 / 193); the balance errors are the
+model's -0.006 .. +0.001 against the circuit's +0.195 .. +0.295 count, so about a quarter
+count of the circuit's charge balance is not in the model (the chopped modulator's residual
+offset is the likeliest part; the model leaves it out, see the datasheet).
+
+The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml) was started
+at 01:37 UTC on 2026-12-25 and stopped unfinished after 2 h 17 min of simulation, to free the
+cores for the CI run; it has no result yet.
+
+### Error budget, measured on the model
+
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6); 61 parts (model_trim's corners and mismatch samples).
+
+| part of the error after trim | worst | mean | architecture's budget for it |
+|---|---|---|---|
+| trim residual: the gain error left at 27 C, alone | 0.49 K | 0.25 K | trim residual (row 5) 0.68 K |
+| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.22 K | 0.40 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
+| the chain at 1.62 or 1.98 V against 1.8 V | 0.10 K | 0.10 K | supply drift 0.19 K |
+| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.20 K | 0.13 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
+| all together (row 6) | 1.62 K | 0.62 K | 2.84 K (row 6: 3 K) |
+
+The parts' worst values fall at different temperatures, supplies and parts, so they do not add up to the total's.
 
 ### Run times (same CI run, 8 parallel jobs, one thread each)
 
-The whole-circuit decks integrate by Gear with the KLU solver (design review R10, R14):
-balance_error at tt, 27 C was 0.7368 count at the default trapezoidal rule, 0.7320 with
-Gear and 0.7315 with Gear and KLU (signoff sim, 2026-12-24, the same deck and cells).
+With bq_ctrl in d_cosim, ngspice takes about 2.3 times the time points of the same deck
+without event-driven instances (design-failure notes, model, control and flow round), so
+every whole-circuit run now takes 16 to 21 minutes, against the architecture's 10 at tt and
+15 at any point; the benches allow 30.
 
 | run | wall time |
 |---|---|
-| conv256, tt 27 C | 6.8 min |
-| conv256, tt -40 / 105 C | 8.9 / 7.5 min |
-| conv256, ss_cold -40 / 105 C | 7.7 / 7.6 min |
-| conv256, ff_hot -40 / 105 C | 10.5 / 7.1 min |
-| conv256, mismatch samples 1 .. 4 | 6.7 .. 7.8 min |
-| sdm_swing | 4.8 .. 6.6 min a point |
-| mod_offset | 0.8 .. 1.0 min a sample |
-| power | 1.0 min |
-| whole CI run | 1412 s (24 min) |
+| conv256, tt 27 C | 18.5 min |
+| conv256, tt -40 / 105 C | 20.8 / 18.9 min |
+| conv256, ss_cold -40 / 105 C | 21.5 / 20.2 min |
+| conv256, ff_hot -40 / 105 C | 20.9 / 17.9 min |
+| conv256, mismatch samples 1 .. 4 | 16.2 .. 17.2 min |
+| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 20.2 / 20.1 / 19.3 min |
+| conv_ramp | 16.5 min |
+| model_trim, 60 runs | 31 .. 44 s each |
+| model_fit | 35 s |
+| ctrl_flow (stock ORFS, two threads, and the STA) | 113 s |
+| ctrl_test | 1 s |
+| power (bq_afe alone) | 1.6 min |
+| whole CI run | 3385 s (56 min) |
 
-From run.log.cmd to post.log of each run in the CI's build folder. The run at ff_hot, -40 C
-is the dearest: its clock generator's gap ramps and phase chains cost Newton iterations at
-every edge (design-failure notes, conv256 at ff_hot, -40 C). A 101 us slice of conv256 at
-tt, one thread (2026-12-24): 136 s with the 182-transistor clock generator, 51 s with the
-62-transistor one, 44 s with ideal phase sources; at ff, -40 C the 70-transistor cell with
-its sharpening pairs took the slice from 101 k to 90 k Newton iterations.
+From the run folders' command and log files of the CI run.
 
 ### OTA1 layout
 
@@ -209,4 +233,5 @@ Two commands do all the rest on a fresh machine:
   the locked `bisque.limits.toml` and one part file a group of blocks) and `pending`;
   `sizing/`: table generators, tables and look-up; `tests/`: pytest cases (`cases/` holds
   the inputs the project writes, `faults/` the planted faults); `doc/`: the review table, the design-failure notes, design notes, crossings and plots;
-  `layout/`: the OTA1 layout script.
+  `layout/`: the OTA1 layout script; `rtl/`: bq_ctrl; `flow/`: its OpenROAD flow; `model/`:
+  the model and its command benches; `trim/`: the trim procedure.

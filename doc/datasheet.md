@@ -9,8 +9,7 @@ board, and the conversion control (bq_ctrl) counts its ones over 256 or 4096 clo
 500 kHz clock. One production trim at one temperature sets the gain code; the firmware reads
 the temperature from COUNT with one fixed polynomial.
 
-Every figure below names its run. The table of rows is from the sign-off run named under
-"Rows"; the curves are from the same run.
+Every figure below names its run: unless a line says otherwise, the clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6).
 
 ## Pins
 
@@ -42,6 +41,7 @@ Every figure below names its run. The table of rows is from the sign-off run nam
 | DONE rises, BUSY falls | N + 33 T after acceptance | COUNT loaded on the same edge |
 | conversion time | 256: 0.58 ms; 4096: 8.26 ms | from START to DONE, with the synchroniser |
 | after RST_N | DONE, BUSY low, COUNT 0, LOOP_RST high | the reset test of the Icarus bench (row ctrl_reset) |
+| after power-up | first START at least 1 ms after VDD is up | the DAC's low-bit line settles in about 300 us at tt (conv_ramp); a START during the ramp converts an input still rising (count 152 against 154 settled); other corners not run |
 
 A START while BUSY is ignored; a START held high across DONE starts no second conversion
 (it is taken on its rising edge). RST_N low in a conversion stops it at once.
@@ -62,23 +62,129 @@ Trim (once, at a die temperature T0 known to ±0.5 C, trim/bq_trim.py):
 
 ## The reading function
 
-READING_FUNCTION
+T = f(mu) = c3 mu^3 + c2 mu^2 + c1 mu + c0 (T in C, mu = COUNT / N), the same polynomial for
+every part (design review R19), fitted to the model's nominal part at tt (no mismatch) at code
+32 and 1.8 V over -40 .. 105 C (model/fit_reading.py, `make reading`; model/reading.json,
+2026-12-25 02:41 UTC, corner tt, 1.8 V); the fit's own largest error is 0.004 C.
+
+| coefficient | value |
+|---|---|
+| c3 | -51.649229 |
+| c2 | 73.583276 |
+| c1 | 475.713450 |
+| c0 | -272.083313 |
+
+The trim's target uses the inverse, mu_ideal(T) = 8.0713e-10 T^3 + 7.9577e-08 T^2 + 1.961031e-03 T + 0.543675
+(mu_ideal(27 C) = 0.596697), and the residue band of a reset 4096-clock conversion near it,
+-0.373 .. 1.090 counts, centre 0.359 (design review R18).
+With 256 clocks, use the same f with mu = COUNT / 256 (its quantisation is 2 C a count).
 
 ## Rows
 
-ROWS_TABLE
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6). Values are the worst over the row's points.
+
+| row | specification | limit | value | where | state | basis |
+|---|---|---|---|---|---|---|
+| ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met | OTA1 extracted |
+| ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met | OTA1 extracted |
+| ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met | OTA1 extracted |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9651 counts | ss_cold temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.167 counts | tt | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met | schematic |
+| ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met | schematic |
+| ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met | schematic |
+| ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.65 us | ss_cold temp=105 | met | schematic |
+| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1306 % | ss_cold sample 19 | met | model from block runs |
+| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.616 C | ff_hot sample 1 | met | model from block runs |
+| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.616 C | ff_hot sample 1 | stretch, missed | model from block runs |
+| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 17 | stretch, missed | model from block runs |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | | | pending (not measured) | transistors, OTA1 extracted, bq_ctrl routed |
+| model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=-40 | met | whole circuit and model |
+| ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported | schematic |
+| s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported | schematic |
+| mod_offset_chop_off | modulator input-referred offset, chopping off, sigma | reported | 1.543e+04 uV | tt, sigma of 20 samples | reported | transistors, OTA1 extracted |
+| mod_offset_chop_on | modulator input-referred offset, chopping on, sigma | reported | 234.9 uV | tt, sigma of 20 samples | reported | transistors, OTA1 extracted |
+| ctrl_bench | bq_ctrl self-checking bench: failed checks | ≤ 0 checks | 0 checks | tt | met | logic (Icarus) |
+| ctrl_reset | bq_ctrl reset test: outputs unknown after reset | ≤ 0 outputs | 0 outputs | tt | met | logic (Icarus) |
+| ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | 0 violations | tt | met | routed (OpenROAD, OpenSTA) |
+| ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met | routed (OpenROAD, OpenSTA) |
+| ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met | routed (OpenROAD, OpenSTA) |
+| startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met | schematic |
+| dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.09342 % | ss_cold | met | schematic |
+| dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.1453 LSB | tt, 3sigma of 20 samples | met | schematic |
+| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02608 % | ss_cold temp=105 | met | schematic |
+| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.16 mV | ss_cold temp=105 | met | schematic |
+| ptat_offset_sigma | PTAT loop additive offset as dVBE, sigma of 20 samples (error budget: 150 uV) | ≤ 150 uV | 116.2 uV | tt, sigma of 20 samples | met | schematic |
+| s2d_offset_sigma | S2D additive offset as dVBE, sigma of 20 samples (error budget: 100 uV) | ≤ 100 uV | 82.49 uV | tt, sigma of 20 samples | met | schematic |
+| ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.45 us | tt sample 4 | met | schematic |
+| ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.96 dB | tt | met | OTA1 extracted |
+| ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.87 dB | ss_cold temp=105 | met | OTA1 extracted |
+| ota1_settling | OTA1 DM loop time constant 1/(2 pi fc), the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 28.37 ns | ss_cold temp=-40 | met | OTA1 extracted |
+| ota1_supply | OTA1 supply current at 27 C, the 1 uA into IBIAS included (architecture budget) | ≤ 7 uA | 6.49 uA | tt | met | OTA1 extracted |
+| ota2_dc_gain | OTA2 DC gain, outputs at 0, +-0.2 V a side: integrator 2's leak (about 1/A) acts behind integrator 1, whose gain divides its input-referred error, so 40 dB suffices | ≥ 40 dB | 69.42 dB | ss_cold temp=105 | met | schematic |
+| ota2_settling | OTA2 DM loop time constant, the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 26.95 ns | ss_cold temp=-40 | met | schematic |
+| ota2_supply | OTA2 supply current at 27 C, the 0.5 uA into IBIAS included (architecture budget) | ≤ 3.5 uA | 3.285 uA | tt | met | schematic |
+| cmp_decide | comparator decisions at +-1, +-100, +-400 mV (CM 0.7, 0.8, 0.9 V) right and at a logic level 0.5 us after the edge | ≥ 1  | 1  | tt temp=-40 | met | schematic |
+| cmp_delay | comparator delay, CLK rising to the bit at VDD/2, at +-1 mV | ≤ 300 ns | 15.64 ns | ss_cold temp=-40 | met | schematic |
+| cmp_reset | RST presets Q = 0, QB = 1 with zero input | ≥ 1  | 1  | tt temp=-40 | met | schematic |
+| cmp_current | comparator mean supply current at 500 kHz (architecture budget) | ≤ 0.5 uA | 0.07299 uA | tt | met | schematic |
+| clk_nonoverlap | least gap between the P1 and P2 groups (phases, D phases and complements), both orders | ≥ 5 ns | 5.6 ns | ff_hot temp=105 | met | schematic |
+| clk_chop | CHOP toggles once a clock in the gap before P1, CHOPB its complement, CHOP_EN low holds it | ≥ 1  | 1  | tt temp=-40 | met | schematic |
+| clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met | schematic |
+| clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met | schematic |
+| cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met | schematic |
+| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met | transistors, OTA1 extracted |
+| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met | transistors, OTA1 extracted |
+| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending | transistors, OTA1 extracted |
+| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9553 counts | tt sample 1 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met | model from block runs |
+| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00184 % | tt | met | model from block runs |
 
 ## Error budget after one-point trim (row 6)
 
-BUDGET_TABLE
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6); 61 parts (model_trim's corners and mismatch samples).
+
+| part of the error after trim | worst | mean | architecture's budget for it |
+|---|---|---|---|
+| trim residual: the gain error left at 27 C, alone | 0.49 K | 0.25 K | trim residual (row 5) 0.68 K |
+| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.22 K | 0.40 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
+| the chain at 1.62 or 1.98 V against 1.8 V | 0.10 K | 0.10 K | supply drift 0.19 K |
+| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.20 K | 0.13 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
+| all together (row 6) | 1.62 K | 0.62 K | 2.84 K (row 6: 3 K) |
+
+The parts' worst values fall at different temperatures, supplies and parts, so they do not add up to the total's.
+
+The architecture's budget (architecture, Error budget after one-point trim) sums to 2.84 K
+against row 6's 3 K; the model gives 1.62 K at its worst part and 0.62 K on the mean. The
+chopped modulator's residual offset (235 uV sigma, project row mod_offset_on_sigma) is not
+in the model; at 3 sigma it would add about 0.16 K at 105 C by the architecture's
+conversion (0.07 K a 100 uV sigma).
 
 ## Power by block
 
-POWER_TABLE
+At 1.8 V, 27 C (tt), 500 kHz, from the clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6):
+
+| block | figure | value | how |
+|---|---|---|---|
+| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 48.75 uW | supply current of the whole front end over 16 clocks of a running conversion |
+| of it: OTA1 | ota1_supply | 6.49 uA | block bench (schematic) |
+| of it: OTA2 | ota2_supply | 3.29 uA | block bench (schematic) |
+| of it: comparator | cmp_current | 0.073 uA | block bench at 500 kHz |
+| of it: clock generator | clk_current | 1.98 uA | block bench at 500 kHz, 100 fF a phase |
+| bq_ctrl | | not measured | its routed netlist (cells/bq_ctrl_gl.spice, 248 cells) is not yet in the power bench; row 7 stands in signoff/pending |
+| reference (from the board) | power.ref_uw | 0.022 uW | reported, not counted |
+
+Row 7 (at most 65 uW with the counter) is therefore open: the front end alone uses 48.75 uW.
 
 ## Area
 
-AREA_TABLE
+| block | area | source |
+|---|---|---|
+| bq_ota1 (drawn, gdstk) | 12,663 um2 (97.14 x 130.35 um) | signoff run signoff/bq_ota1.toml, 2026-12-24 |
+| bq_ctrl (stock ORFS, sky130hd) | 2,948 um2 of cells, 248 cells | ctrl_flow in the same CI run |
+| the other blocks | not drawn | only OTA1 is laid out (architecture, Layout) |
 
 ## Curves
 
@@ -88,7 +194,8 @@ AREA_TABLE
 
 ![bq_ota1 layout](bq_ota1_layout.png)
 
-CURVES_RUN
+error_after_trim.png and count_vs_temp.png: doc/plot_datasheet.py on the clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6).
+bq_ota1_layout.png: layout/plot_layout.py on build/gds/bq_ota1.gds (2026-12-24).
 
 ## What the model is and is not
 

@@ -419,3 +419,14 @@ the trapezoidal rule), with steps of 10 .. 50 ps at each clock edge where the de
 event nodes takes 80 .. 500 ps. KLU and trtol made no difference.
 Not mended: the whole-circuit benches now take about twice the architecture's 10 minutes at
 tt (bench minutes 30 for conv256, conv_ramp and model_match); README, run times.
+
+## A START during the supply ramp converts a rising input (conv_ramp)
+Cause: conv_ramp (clean-clone CI run, 2026-12-25 03:54 UTC, tt, 27 C) raises START at 5 us
+of a 10 us supply ramp; bq_ctrl releases the loop 32 clocks after accepting it, at 75.5 us,
+while bq_dac's low-bit line (about 280 pF of W 16 L 20 gates fed by the 200 nA fold) is still
+starting: Vin 0.333 V at 80 us, 0.350 V at 150 us, settled at 0.3636 V from about 300 us. The
+input moved 7.4 % over the conversion and the count came out 152 against 154 settled.
+Not mended (one attempt, as built): a longer wait on every conversion would lengthen every
+whole-circuit run by as much; the fix belongs in bq_dac (a start-up current into the low-bit
+line) or in a power-up wait of bq_ctrl. The datasheet asks for the first START 1 ms after
+power-up (measured at tt only).
