@@ -22,6 +22,8 @@ import subprocess
 
 import numpy as np
 
+from trim.bq_trim import dac_gain
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -171,7 +173,7 @@ def chain_code(ch, code, workdir):
     figs = run_deck("chain_code", chain_code_deck(27, ch["vdd_nom"], ch["state"], code), sub)
     a = _need(figs, "vin_a", "chain_code")
     v = _need(figs, "vin_code", "chain_code")
-    law = (0.92 + 0.0025 * code) / (0.92 + 0.0025 * 32)
+    law = dac_gain(code) / dac_gain(32)
     if abs(v / (ch["v27"] * law) - 1) > 0.03:
         raise BlockRunError(f"chain code {code}: Vin {v:.5f} V against {ch['v27'] * law:.5f} V "
                             f"from the DAC's law: the chain left its operating branch")
@@ -210,8 +212,8 @@ def vin_at(ch, code, vdd, temp, workdir=None):
     """Vin at a code, supply and temperature. Code 32 at the corner's own supply along
     temperature (a cubic in Vin/T through the five temperatures run); another supply scales
     it by its ratio to the corner's supply, interpolated over the three temperatures where
-    both were run; a code scales it by its ratio to code 32 at 27 C (run as an operating
-    point when first asked for). The DAC's code ratios are taken at 27 C: their drift with
+    both were run; a code scales it by its ratio to code 32 at 27 C (run by chain_code, a
+    transient from code 32's settled state, when first asked for). The DAC's code ratios are taken at 27 C: their drift with
     temperature is not simulated (the signal-chain mirrors' drift is, in code 32's runs)."""
     nom = round(ch["vdd_nom"], 3)
     t_n = np.array(ch["vin_temps"][nom], float)
