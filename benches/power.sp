@@ -1,34 +1,95 @@
-power: supply power of the whole bq_afe from a transient
-* row 7; the counter (bq_ctrl) is not on transistors yet: analog_uw, no total_uw
+power: supply power of bq_afe and bq_ctrl from a transient
+* row 7: bq_afe and the counter (bq_ctrl, its routed netlist of sky130_fd_sc_hd cells) on one
+* 1.8 V supply, bq_ctrl clocked by the board clock, fed BS, driving LOOP_RST
 .include cells/bq_sdm.spice
 .include cells/bq_afe.spice
 .include benches/afe_board.inc
 .param trim=32
-* loop reset released mid-P1, 30 clocks in
-vrst loop_rst 0 pwl(0 {vdd} 61.0u {vdd} 61.005u 0)
+
+* bq_ctrl on the board's supply through a 0 V ammeter, so that its share is read apart
+vctl vdd vdd_ctl 0
+xctl vdd_ctl 0 clk rst_n start mode bs
++ cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 done busy loop_rst bq_ctrl
+* the host: ideal sources, 2 ns edges. RST_N low until 0.2 us (released through two flops, at
+* the rising CLK edge of 2.5 us); START from 0.3 us, held past BUSY (design review R21) until
+* 12 us; MODE 0 (256 clocks). COUNT and DONE are left open: neither switches while it counts.
+vrstn rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
+vstart start 0 pwl(0 0 0.3u 0 0.302u {vdd} 12u {vdd} 12.002u 0)
+vmode mode 0 0
+* Rising CLK edges at 0.5 + 2k us: START synchronised at 4.5 and 6.5 us and accepted at 8.5 us,
+* 32 clocks of settling wait, LOOP_RST released on the falling edge of 73.5 us (as the routed
+* netlist does in Icarus). The window is the 8 clocks from 1 us after the release.
 
 * Gear: trapezoidal ringing resolves latch decisions wrongly (design-failure notes, whole-circuit round)
 .option method=gear
 * KLU: sparse solver, same equations (balance_error 0.7315 against 0.7320 at tt, 27 C)
 .option klu
+* Time points in the 4 ns after each CLK edge, every 0.1 ns from 0.6 ns on: the kit's cells have
+* nodes of about 1 fC, under the default charge tolerance, so without them a step crosses a
+* clock edge, the clock-to-Q delay and the next stage at once and a flop takes the data of
+* after the edge (bq_ctrl alone at the default tolerance: at the START edge of 4.5 us its
+* state register left IDLE and entered no state). Nine pulse
+* sources on nodes of their own, 4 corners each, every 1 us (both CLK edges); their corners are
+* the simulator's breakpoints. Design-failure notes, power round.
+vbp0 bp0 0 pulse(0 1 {0.5u+0.6n} 0.1n 0.1n 0.1n 1u)
+vbp1 bp1 0 pulse(0 1 {0.5u+1.0n} 0.1n 0.1n 0.1n 1u)
+vbp2 bp2 0 pulse(0 1 {0.5u+1.4n} 0.1n 0.1n 0.1n 1u)
+vbp3 bp3 0 pulse(0 1 {0.5u+1.8n} 0.1n 0.1n 0.1n 1u)
+vbp4 bp4 0 pulse(0 1 {0.5u+2.2n} 0.1n 0.1n 0.1n 1u)
+vbp5 bp5 0 pulse(0 1 {0.5u+2.6n} 0.1n 0.1n 0.1n 1u)
+vbp6 bp6 0 pulse(0 1 {0.5u+3.0n} 0.1n 0.1n 0.1n 1u)
+vbp7 bp7 0 pulse(0 1 {0.5u+3.4n} 0.1n 0.1n 0.1n 1u)
+vbp8 bp8 0 pulse(0 1 {0.5u+3.8n} 0.1n 0.1n 0.1n 1u)
+rbp0 bp0 0 1k
+rbp1 bp1 0 1k
+rbp2 bp2 0 1k
+rbp3 bp3 0 1k
+rbp4 bp4 0 1k
+rbp5 bp5 0 1k
+rbp6 bp6 0 1k
+rbp7 bp7 0 1k
+rbp8 bp8 0 1k
 
 .control
-save i(vdd) i(vrp) i(vrn) i(vck) v(vdd) v(vrp_src) v(xafe.vinp) v(xafe.vinn)
-tran 10n 104.5u 0 50n
-* 16 clocks, 72.5 .. 104.5 us, the loop running
-meas tran idd avg i(vdd) from=72.5u to=104.5u
-meas tran iref avg i(vrp) from=72.5u to=104.5u
+save i(vdd) i(vctl) i(vrp) i(vrn) v(vdd) v(vrp_src) v(xafe.vinp) v(xafe.vinn) v(loop_rst) v(busy) v(done)
+tran 10n 92.5u 0 50n
+meas tran t_accept when v(busy)=0.9 rise=1
+meas tran t_release when v(loop_rst)=0.9 fall=1
+let t1 = t_release + 1u
+let t2 = t1 + 16u
+let t0 = t1 - 2u
+let t3 = t2 - 2u
+* 8 clocks from 1 us after the release: bq_ctrl counting, the loop running
+meas tran idd avg i(vdd) from=$&t1 to=$&t2
+meas tran ictl avg i(vctl) from=$&t1 to=$&t2
+meas tran iref avg i(vrp) from=$&t1 to=$&t2
+meas tran lrst_max max v(loop_rst) from=$&t1 to=$&t2
+meas tran busy_min min v(busy) from=$&t1 to=$&t2
+meas tran done_max max v(done) from=$&t1 to=$&t2
 let vin = v(xafe.vinp) - v(xafe.vinn)
-meas tran vin1 avg vin from=70.5u to=72.5u
-meas tran vin2 avg vin from=102.5u to=104.5u
-if abs(vin2 - vin1) > 1e-3*abs(vin1)
-  echo "power: the input still moves ($&vin1 V, $&vin2 V): the PTAT has not settled; no figure"
+meas tran vin1 avg vin from=$&t0 to=$&t1
+meas tran vin2 avg vin from=$&t3 to=$&t2
+let vs = v(vdd)[0]
+let accept_us = t_accept * 1e6
+let release_us = t_release * 1e6
+echo "accept_us = $&accept_us"
+echo "release_us = $&release_us"
+if lrst_max > vs/2 | busy_min < vs/2 | done_max > vs/2
+  echo "power: bq_ctrl is not counting over the window (LOOP_RST up to $&lrst_max V, BUSY down to $&busy_min V, DONE up to $&done_max V); no figure"
 else
-  let vs = v(vdd)[0]
-  let analog = -idd * vs * 1e6
-  let refuw = abs(iref) * v(vrp_src)[0] * 1e6
-  echo "analog_uw = $&analog"
-  echo "ref_uw = $&refuw"
+  if abs(vin2 - vin1) > 1e-3*abs(vin1)
+    echo "power: the input still moves ($&vin1 V, $&vin2 V): the PTAT has not settled; no figure"
+  else
+    * the supply source carries both blocks; bq_afe's share is what the counter's ammeter does not
+    let total = -idd * vs * 1e6
+    let ctrl = ictl * vs * 1e6
+    let analog = total - ctrl
+    let refuw = abs(iref) * v(vrp_src)[0] * 1e6
+    echo "analog_uw = $&analog"
+    echo "ctrl_uw = $&ctrl"
+    echo "total_uw = $&total"
+    echo "ref_uw = $&refuw"
+  end
 end
 .endc
 .end
