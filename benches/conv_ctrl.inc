@@ -17,6 +17,12 @@ save v(bs) v(loop_rst) v(xafe.p1) v(xafe.p2) v(xafe.vinp) v(xafe.vinn) v(vrefp) 
 + v(xafe.vcm) v(xafe.xsdm.x1p) v(xafe.xsdm.x1n) v(xafe.xsdm.x2p) v(xafe.xsdm.x2n) v(xafe.chop)
 + v(vdd) v(done) v(busy) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2)
 + v(c1) v(c0)
+* With any XSPICE instance (d_cosim and its bridges) ngspice sets trtol to 1 for the whole
+* circuit and ignores .option trtol; the control variable xtrtol sets it instead. At 3 the
+* 22 decisions of a 120 us slice at tt are those of trtol 1 and the integrators agree within
+* 0.06 mV, at 0.66 times the time; at 7 (ngspice's default without XSPICE) one decision went
+* against x2 = -1.8 mV. Design-failure notes, d_cosim.
+set xtrtol=3
 run
 linearize
 set wr_singlescale

@@ -94,8 +94,9 @@ Severity: *high*, the converter misses a row of the specification or converts wr
        and KLU; runs of 2026-12-24).
      - README's run table (each whole-circuit run's wall time); .ci/run prints its wall time;
        conv256's ``minutes = 30`` fails a longer run (30, not 15, since bq_ctrl runs in
-       d_cosim: ngspice takes about 2.3 times the time points with any event-driven
-       instance; design-failure notes, model, control and flow round).
+       d_cosim: with any XSPICE instance ngspice lowers trtol to 1, which the decks set back
+       to 3 with xtrtol; design-failure notes, d_cosim); power, with the routed counter on
+       transistors, also 30.
    * - R11
      - The DAC's ratios held by series stacks tuned at tt: gain error 0.25 % at ss_cold,
        carry DNL -0.219 LSB.

@@ -413,12 +413,28 @@ moves by tens of mV a clock and the rows on the comparator are met.
 
 ## d_cosim doubles the whole circuit's time points
 Cause: with bq_ctrl in Icarus through d_cosim, a 40 us slice of conv256 took 91 s against 42 s
-(tt, one thread). The slowdown is ngspice's, not the logic's: a lone adc_bridge on a node
-that never moves gave the same count of time points (2380 against 1032 in 12 us; 1647 with
-the trapezoidal rule), with steps of 10 .. 50 ps at each clock edge where the deck without
-event nodes takes 80 .. 500 ps. KLU and trtol made no difference.
-Not mended: the whole-circuit benches now take about twice the architecture's 10 minutes at
-tt (bench minutes 30 for conv256, conv_ramp and model_match); README, run times.
+(tt, one thread). A lone adc_bridge on a node that never moves gave the same count of time
+points (2380 against 1032 in 12 us). The first reading (KLU and trtol made no difference) was
+wrong about trtol: with any XSPICE 'A' instance ngspice sets trtol to 1 for the whole circuit
+when the analysis starts (ngspice source, src/spicelib/analysis/cktdojob.c, CKTdoJob:
+"Reducing trtol to 1 for xspice 'A' devices", which every whole-circuit run.log prints), so
+.option trtol is overridden and only the control variable xtrtol reaches it. A small deck
+without event instances at trtol 1 takes exactly the time points of the same deck with a lone
+adc_bridge (1444 against 830 at trtol 7).
+Attempts on a 120 us slice of conv256 at tt (22 decisions from 76.5 us; ngspice runs in /tmp
+of 2026-12-25): xtrtol 7, 0.49 times the time, but at 84.5 us one decision went against
+x2 = -1.8 mV and the loop differed for about 6 us; xtrtol 2, 0.79 times, the decisions as
+at trtol 1; xtrtol 3, 0.66 times (92 s against 139 s), the decisions as at trtol 1, Vin within
+0.007 mV and the integrators within 0.03 mV, edges within 0.4 ns.
+Fix: `set xtrtol=3` in conv_ctrl.inc (conv256, conv_ramp, conv4096, model_match). Checked at
+two corners (signoff sim signoff/bisque.toml conv256 --corner ss_cold,ff_hot --at temp=-40,
+2026-12-25 08:24 UTC): count 120 at both as in the CI run of 03:54 UTC, count_error 0.9647
+and 0.7564 against 0.9651 and 0.7590, balance_error 0.218 and 0.358 against 0.219 and 0.363,
+in 551 and 634 s (two runs at once) against 21.5 and 20.9 min in that CI run. The decks
+without XSPICE (power, sdm_swing, mod_offset and the block benches) run at ngspice's trtol 7;
+the Gear and KLU checks of the whole-circuit round were made there too, before d_cosim.
+At trtol 7 a decision can go against x2 of about 2 mV, as above: in sdm_swing and mod_offset
+that moves a swing or an offset by a decision's worth, not a row's verdict.
 
 ## A START during the supply ramp converts a rising input (conv_ramp)
 Cause: conv_ramp (clean-clone CI run, 2026-12-25 03:54 UTC, tt, 27 C) raises START at 5 us
@@ -430,3 +446,39 @@ Not mended (one attempt, as built): a longer wait on every conversion would leng
 whole-circuit run by as much; the fix belongs in bq_dac (a start-up current into the low-bit
 line) or in a power-up wait of bq_ctrl. The datasheet asks for the first START 1 ms after
 power-up (measured at tt only).
+Second attempt, by analysis (2026-12-25): a start-up current into the low-bit line would not
+do. The line's last approach is small-signal: its gate capacitance (about 280 pF) against the
+diode's gm (gm/ID 25 at 200 nA, 5 uS) is a time constant of about 56 us, of the order of the
+tail seen (0.350 V at 150 us, 0.3636 V by 300 us). A start-up current shortens the
+large-signal part only, and conv_post's 0.1 % limit on the drift needs the tail run out
+before the release. The remedy is a buffered low-bit line (its gates driven by an amplifier,
+not by the diode) or a smaller one, which the carry DNL (dac_carry_dnl) sets; or a power-up
+wait in bq_ctrl of about 1 ms after RST_N, which every whole-circuit run would then simulate.
+Not mended.
+
+## The routed counter lost its state in the power transient
+Cause: bq_ctrl's routed netlist on transistors (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd
+cells) beside bq_afe, one transient at tt, 27 C. The kit's cells have nodes of about 1 fC,
+under ngspice's default charge tolerance (10 fC), so the step control does not see them: a
+step crosses the clock edge, the clock-to-Q delay and the next gate at once and a flop takes
+the data of after the edge. bq_ctrl alone (ideal sources, default tolerances, 12 us): START
+reached start_q1 a clock early, as if the reset's release came before the 2.5 us edge, and at
+the 4.5 us edge the one-hot state register left IDLE and entered no state, so BUSY never rose
+and LOOP_RST fell at 5.5 us. Attempts, each recorded in signoff/pending as it ran: (1) the
+default tolerance, as above; (2) chgtol 1 fC: bq_ctrl alone released LOOP_RST at 75.5 us, a
+clock later than in Icarus (73.5 us), so a wait count was still lost; (3) a full-length run
+with chgtol 1 fC (34 min) read its window from before the release, so the release edge's
+overshoot (1.859 V) stopped it: the deck's window was wrong, not bq_ctrl.
+bq_ctrl alone over 80 us, each against Icarus (START seen at 4.5 us, BUSY at 8.5 us, LOOP_RST
+released at 73.5 us), ngspice runs in /tmp of 2026-12-25: chgtol 0.1 fC right (658 s, 11121
+points); chgtol 0.3 fC with trtol 3 right (697 s); trtol 1 right (702 s over 110 us); forced
+time points every 0.1 ns from 0.6 to 4 ns after each CLK edge at default tolerances right
+(582 s, 16017 points).
+Fix: the power deck forces those time points (nine pulse sources on nodes of their own, whose
+corners are breakpoints) and reads its window from the measured release: 1 us after it, 8
+clocks long, with LOOP_RST low, BUSY high and DONE low throughout, else no figure. With bq_afe
+(signoff sim signoff/bisque.toml power --corner tt, 2026-12-25 08:06 UTC) it took 1198 s:
+total_uw 49.60, ctrl_uw 0.85, bq_ctrl's release at 73.50 us as in Icarus. chgtol 0.1 fC with bq_afe had done a
+quarter of the transient in the time the forced points did half; device bypass (bypass=1)
+took 834 s but moved the input 0.5 % in the window (0.3644 against 0.3609 V), so it was
+not taken. The run is twice the architecture's 10 minutes (bench minutes 30).
