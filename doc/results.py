@@ -35,7 +35,7 @@ BASIS = {
     "model_match": "whole circuit and model",
     "conv256": "transistors, OTA1 extracted, bq_ctrl in Icarus",
     "conv_ramp": "transistors, OTA1 extracted, bq_ctrl in Icarus",
-    "power": "transistors, OTA1 extracted, bq_ctrl routed",
+    "power": "transistors, OTA1 extracted, bq_ctrl's routed netlist (cells, no wires)",
     "sdm_swing": "transistors, OTA1 extracted",
     "mod_offset": "transistors, OTA1 extracted",
     "ota1_loop": "OTA1 extracted",

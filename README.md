@@ -47,30 +47,31 @@ said there and in the design-failure notes.
 Every row of the specification (the locked limits) and the project's own rows, from one
 whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff run
 signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone of commit
-d9dcea6, CI=true and an empty HOME, this machine (8 cores), started 2026-12-25 03:54 UTC;
-wall time 3385 s (56 minutes). It ended SIGNOFF OPEN: everything that failed is in
-signoff/pending (power, whose bench does not run the counter yet; mod_offset_on_sigma; and
-count_ramp). Both configurations' faults passed: the layout fault (LVS), the start-up fault
+c32d822, CI=true and an empty HOME, this machine (8 cores), started 2026-12-25 08:38 UTC;
+wall time 2581 s (43 minutes). It ended SIGNOFF OPEN: everything that failed is in
+signoff/pending (mod_offset_on_sigma and count_ramp). Row 7, power, is met with the counter
+on transistors: 49.60 uW against 65. Both configurations' faults passed: the layout fault (LVS), the start-up fault
 (ptat_settle), the logic fault (ctrl_bench) and the capacitor-ratio fault (model_trim_tt).
 The datasheet (doc/datasheet.md) gives the same rows with what each was simulated on.
 
 Netlists: rows on bq_ota1 and every whole-circuit run (conv256, conv_ramp, model_match,
 power, sdm_swing, mod_offset) simulate the extracted OTA1 (Magic, capacitance only); conv256,
-conv_ramp and model_match run bq_ctrl's RTL in Icarus through d_cosim; the model's rows
+conv_ramp and model_match run bq_ctrl's RTL in Icarus through d_cosim, power its routed
+netlist on transistors (the flow's cells, without the wires' parasitics); the model's rows
 (trim_residual, trim_error, the stretch rows, model_trim_tt, reading_current) run the model
 on block runs of the cells at each corner and sample; ctrl_bench and ctrl_reset are logic
 simulation, ctrl_route and the slack rows the routed block in OpenSTA; every other row is on
 the schematic netlists.
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6). Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822). Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state |
 |---|---|---|---|---|---|
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9651 counts | ss_cold temp=-40 | met |
-| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.167 counts | tt | met |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9647 counts | ss_cold temp=-40 | met |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.17 counts | tt | met |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met |
@@ -79,7 +80,7 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (co
 | trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.616 C | ff_hot sample 1 | met |
 | trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.616 C | ff_hot sample 1 | stretch, missed |
 | noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 17 | stretch, missed |
-| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | | | pending (not measured) |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 49.6 uW | tt | met |
 | model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=-40 | met |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported |
@@ -90,6 +91,12 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (co
 | ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | 0 violations | tt | met |
 | ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met |
 | ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met |
+| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9532 counts | tt sample 1 | met |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) |
+| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met |
+| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met |
+| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending |
 | startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met |
 | dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.09342 % | ss_cold | met |
 | dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.1453 LSB | tt, 3sigma of 20 samples | met |
@@ -114,28 +121,22 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (co
 | clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met |
 | clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met |
 | cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met |
-| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met |
-| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met |
-| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending |
-| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9553 counts | tt sample 1 | met |
-| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) |
 | reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met |
 | model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00184 % | tt | met |
 
 model_match: the model's count and the whole circuit's (bq_ctrl's COUNT) at tt differ by one
 count at -40, 27 and 105 C (119 / 120, 153 / 154, 192 / 193); the balance errors are the
-model's -0.006 .. +0.001 against the circuit's +0.195 .. +0.295 count, so about a quarter
+model's -0.006 .. +0.001 against the circuit's +0.196 .. +0.297 count, so about a quarter
 count of the circuit's charge balance is not in the model (the chopped modulator's residual
 offset is the likeliest part; the model leaves it out, see the datasheet).
 
-The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml) was started
-at 01:37 UTC on 2026-12-25 and stopped unfinished after 2 h 17 min of simulation, to free the
-cores for the CI run; it has no result yet.
+The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml): a first run
+(01:37 UTC on 2026-12-25, before xtrtol) was stopped unfinished after 2 h 17 min to free the
+cores for a CI run; a second was started at 08:38 UTC on 2026-12-25 (commit c32d822).
 
 ### Error budget, measured on the model
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6); 61 parts (model_trim's corners and mismatch samples).
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822); 61 parts (model_trim's corners and mismatch samples).
 
 | part of the error after trim | worst | mean | architecture's budget for it |
 |---|---|---|---|
@@ -149,28 +150,32 @@ The parts' worst values fall at different temperatures, supplies and parts, so t
 
 ### Run times (same CI run, 8 parallel jobs, one thread each)
 
-With bq_ctrl in d_cosim, ngspice takes about 2.3 times the time points of the same deck
-without event-driven instances (design-failure notes, model, control and flow round), so
-every whole-circuit run now takes 16 to 21 minutes, against the architecture's 10 at tt and
-15 at any point; the benches allow 30.
+With any XSPICE instance (bq_ctrl in d_cosim) ngspice lowers trtol to 1 for the whole
+circuit; the whole-circuit decks set it to 3 with xtrtol (design-failure notes, d_cosim),
+which cut their time by about a third against the CI run of 03:54 UTC (16 to 21 minutes). They still take
+11 to 15 minutes under CI's load, against the architecture's 10 at tt and 15 at any point.
+The power run, bq_afe with the routed counter on transistors, takes 27 minutes under the
+same load (20 minutes with two other runs beside it) against the bench's 30: the margin is
+thin, and a slower machine would time it out (design-failure notes, power).
 
 | run | wall time |
 |---|---|
-| conv256, tt 27 C | 18.5 min |
-| conv256, tt -40 / 105 C | 20.8 / 18.9 min |
-| conv256, ss_cold -40 / 105 C | 21.5 / 20.2 min |
-| conv256, ff_hot -40 / 105 C | 20.9 / 17.9 min |
-| conv256, mismatch samples 1 .. 4 | 16.2 .. 17.2 min |
-| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 20.2 / 20.1 / 19.3 min |
-| conv_ramp | 16.5 min |
-| model_trim, 60 runs | 31 .. 44 s each |
-| model_fit | 35 s |
-| ctrl_flow (stock ORFS, two threads, and the STA) | 113 s |
+| conv256, tt 27 C | 10.8 min |
+| conv256, tt -40 / 105 C | 12.0 / 10.5 min |
+| conv256, ss_cold -40 / 105 C | 12.8 / 10.9 min |
+| conv256, ff_hot -40 / 105 C | 14.3 / 10.8 min |
+| conv256, mismatch samples 1 .. 4 | 12.6 .. 13.2 min |
+| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 15.1 / 14.2 / 13.3 min |
+| conv_ramp | 12.5 min |
+| power (bq_afe and bq_ctrl's routed netlist on transistors) | 27.3 min |
+| model_trim, 60 runs | 31 .. 45 s each |
+| model_fit | 32 s |
+| ctrl_flow (stock ORFS, two threads, and the STA) | 141 s |
 | ctrl_test | 1 s |
-| power (bq_afe alone) | 1.6 min |
-| whole CI run | 3385 s (56 min) |
+| whole CI run | 2581 s (43 min) |
 
-From the run folders' command and log files of the CI run.
+From the run folders' command and log files of the CI run. A ninth run, `make convert4096`,
+shared the 8 cores with it throughout.
 
 ### OTA1 layout
 

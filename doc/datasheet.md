@@ -9,7 +9,7 @@ board, and the conversion control (bq_ctrl) counts its ones over 256 or 4096 clo
 500 kHz clock. One production trim at one temperature sets the gain code; the firmware reads
 the temperature from COUNT with one fixed polynomial.
 
-Every figure below names its run: unless a line says otherwise, the clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6).
+Every figure below names its run: unless a line says otherwise, the clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822).
 
 ## Pins
 
@@ -81,15 +81,15 @@ With 256 clocks, use the same f with mu = COUNT / 256 (its quantisation is 2 C a
 
 ## Rows
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6). Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822). Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state | basis |
 |---|---|---|---|---|---|---|
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met | OTA1 extracted |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met | OTA1 extracted |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met | OTA1 extracted |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9651 counts | ss_cold temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
-| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.167 counts | tt | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9647 counts | ss_cold temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.17 counts | tt | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met | schematic |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met | schematic |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met | schematic |
@@ -98,7 +98,7 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (co
 | trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.616 C | ff_hot sample 1 | met | model from block runs |
 | trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.616 C | ff_hot sample 1 | stretch, missed | model from block runs |
 | noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 17 | stretch, missed | model from block runs |
-| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | | | pending (not measured) | transistors, OTA1 extracted, bq_ctrl routed |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 49.6 uW | tt | met | transistors, OTA1 extracted, bq_ctrl's routed netlist (cells, no wires) |
 | model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=-40 | met | whole circuit and model |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported | schematic |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported | schematic |
@@ -109,6 +109,12 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (co
 | ctrl_route | bq_ctrl routed by the stock flow: routing violations | ≤ 0 violations | 0 violations | tt | met | routed (OpenROAD, OpenSTA) |
 | ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met | routed (OpenROAD, OpenSTA) |
 | ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met | routed (OpenROAD, OpenSTA) |
+| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9532 counts | tt sample 1 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met | transistors, OTA1 extracted |
+| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met | transistors, OTA1 extracted |
+| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending | transistors, OTA1 extracted |
 | startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met | schematic |
 | dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.09342 % | ss_cold | met | schematic |
 | dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.1453 LSB | tt, 3sigma of 20 samples | met | schematic |
@@ -133,18 +139,12 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (co
 | clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met | schematic |
 | clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met | schematic |
 | cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met | schematic |
-| int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met | transistors, OTA1 extracted |
-| int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met | transistors, OTA1 extracted |
-| mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending | transistors, OTA1 extracted |
-| chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9553 counts | tt sample 1 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
-| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) | transistors, OTA1 extracted, bq_ctrl in Icarus |
 | reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met | model from block runs |
 | model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00184 % | tt | met | model from block runs |
 
 ## Error budget after one-point trim (row 6)
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6); 61 parts (model_trim's corners and mismatch samples).
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822); 61 parts (model_trim's corners and mismatch samples).
 
 | part of the error after trim | worst | mean | architecture's budget for it |
 |---|---|---|---|
@@ -164,19 +164,20 @@ conversion (0.07 K a 100 uV sigma).
 
 ## Power by block
 
-At 1.8 V, 27 C (tt), 500 kHz, from the clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6):
+At 1.8 V, 27 C (tt), 500 kHz, from the clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822):
 
 | block | figure | value | how |
 |---|---|---|---|
-| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 48.75 uW | supply current of the whole front end over 16 clocks of a running conversion |
-| of it: OTA1 | ota1_supply | 6.49 uA | block bench (schematic) |
+| all of it (row 7) | power.total_uw | 49.60 uW | the supply source's current over 8 clocks of a running conversion, bq_afe and bq_ctrl on transistors in one transient |
+| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 48.76 uW | the supply's current less bq_ctrl's |
+| of it: OTA1 | ota1_supply | 6.49 uA | block bench (OTA1 extracted) |
 | of it: OTA2 | ota2_supply | 3.29 uA | block bench (schematic) |
 | of it: comparator | cmp_current | 0.073 uA | block bench at 500 kHz |
 | of it: clock generator | clk_current | 1.98 uA | block bench at 500 kHz, 100 fF a phase |
-| bq_ctrl | | not measured | its routed netlist (cells/bq_ctrl_gl.spice, 248 cells) is not yet in the power bench; row 7 stands in signoff/pending |
-| reference (from the board) | power.ref_uw | 0.022 uW | reported, not counted |
+| bq_ctrl | power.ctrl_uw | 0.85 uW | its own supply ammeter in the same transient: the routed netlist (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd cells, without the wires' parasitics) counting |
+| reference (from the board) | power.ref_uw | 0.021 uW | reported, not counted |
 
-Row 7 (at most 65 uW with the counter) is therefore open: the front end alone uses 48.75 uW.
+Row 7 (at most 65 uW, clock generator and counter included) is met: 49.60 uW.
 
 ## Area
 
@@ -194,7 +195,7 @@ Row 7 (at most 65 uW with the counter) is therefore open: the front end alone us
 
 ![bq_ota1 layout](bq_ota1_layout.png)
 
-error_after_trim.png and count_vs_temp.png: doc/plot_datasheet.py on the clean-clone CI run, bash .ci/run, 2026-12-25 03:54 UTC, 8 cores, 56 min (commit d9dcea6).
+error_after_trim.png and count_vs_temp.png: doc/plot_datasheet.py on the clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822).
 bq_ota1_layout.png: layout/plot_layout.py on build/gds/bq_ota1.gds (2026-12-24).
 
 ## What the model is and is not
