@@ -481,4 +481,6 @@ clocks long, with LOOP_RST low, BUSY high and DONE low throughout, else no figur
 total_uw 49.60, ctrl_uw 0.85, bq_ctrl's release at 73.50 us as in Icarus. chgtol 0.1 fC with bq_afe had done a
 quarter of the transient in the time the forced points did half; device bypass (bypass=1)
 took 834 s but moved the input 0.5 % in the window (0.3644 against 0.3609 V), so it was
-not taken. The run is twice the architecture's 10 minutes (bench minutes 30).
+not taken. The run is twice the architecture's 10 minutes and more: 27.3 minutes in the
+clean-clone CI run of 2026-12-25 08:38 UTC (8 runs and a ninth beside it on 8 cores) against
+the bench's 30. Not mended: the margin is thin.
