@@ -483,4 +483,7 @@ quarter of the transient in the time the forced points did half; device bypass (
 took 834 s but moved the input 0.5 % in the window (0.3644 against 0.3609 V), so it was
 not taken. The run is twice the architecture's 10 minutes and more: 27.3 minutes in the
 clean-clone CI run of 2026-12-25 08:38 UTC (8 runs and a ninth beside it on 8 cores) against
-the bench's 30. Not mended: the margin is thin.
+the bench's 30. Not mended: the margin is thin. Forced points to 2.5 ns only and a 4-clock
+window gave 49.59 uW in 1190 s against 1282 s (ngspice runs in /tmp, 2026-12-25 09:25 UTC,
+three runs at once): 7 %, not taken; the cost is bq_ctrl's 248 cells evaluated at every time
+point of both blocks.
