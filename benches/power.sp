@@ -25,7 +25,7 @@ vmode mode 0 0
 * KLU: sparse solver, same equations (balance_error 0.7315 against 0.7320 at tt, 27 C)
 .option klu
 * Time points in the 4 ns after each CLK edge, every 0.1 ns from 0.6 ns on: the kit's cells have
-* nodes of about 1 fC, under the default charge tolerance, so without them a step crosses a
+* nodes of a few fC, under the default charge tolerance, so without them a step crosses a
 * clock edge, the clock-to-Q delay and the next stage at once and a flop takes the data of
 * after the edge (bq_ctrl alone at the default tolerance: at the START edge of 4.5 us its
 * state register left IDLE and entered no state). Nine pulse

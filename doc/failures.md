@@ -458,7 +458,7 @@ Not mended.
 
 ## The routed counter lost its state in the power transient
 Cause: bq_ctrl's routed netlist on transistors (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd
-cells) beside bq_afe, one transient at tt, 27 C. The kit's cells have nodes of about 1 fC,
+cells) beside bq_afe, one transient at tt, 27 C. The kit's cells have nodes of a few fC,
 under ngspice's default charge tolerance (10 fC), so the step control does not see them: a
 step crosses the clock edge, the clock-to-Q delay and the next gate at once and a flop takes
 the data of after the edge. bq_ctrl alone (ideal sources, default tolerances, 12 us): START
