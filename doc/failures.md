@@ -304,6 +304,10 @@ Still open: at ff, -40 C the slice takes 142 s, with 9.3 Newton iterations a ste
   of +1950 uV. Fix: CHOP and CHOPB from two cross-coupled nor2_1 (break before make):
   272 uV sigma, mean +642 uV (`signoff sim signoff/bisque.toml mod_offset --corner tt
   --samples 20`, 2026-12-24 18:40 UTC). Still 2.7 times the 100 uV line; pending.
+- Not the simulator: mod_offset's deck integrates by the trapezoidal rule at ngspice's
+  trtol 7. Rerun by Gear, and by Gear at trtol 1, on the CI run's folders of 2026-12-25
+  08:38 UTC (ngspice runs in /tmp, 09:45 UTC): sample 2 gave 565.9, 565.6 and 584.8 uV,
+  sample 3 1161.7, 1036.7 and 1047.7 uV. The residual is the circuit's.
 
 ## conv256 at ff_hot, -40 C runs out of its 15 minutes under CI's load
 Cause: at ff, -40 C a 101 us slice needs 98.8 k Newton iterations against 36 k at tt (8.2
