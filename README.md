@@ -130,9 +130,12 @@ model's -0.006 .. +0.001 against the circuit's +0.196 .. +0.297 count, so about 
 count of the circuit's charge balance is not in the model (the chopped modulator's residual
 offset is the likeliest part; the model leaves it out, see the datasheet).
 
-The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml): a first run
-(01:37 UTC on 2026-12-25, before xtrtol) was stopped unfinished after 2 h 17 min to free the
-cores for a CI run; a second was started at 08:38 UTC on 2026-12-25 (commit c32d822).
+The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml) has no
+result yet. A first run (01:37 UTC on 2026-12-25, before xtrtol) was stopped unfinished after
+2 h 17 min to free the cores for a CI run. A second (08:38 UTC on 2026-12-25, commit c32d822)
+was still running when this was written, at 11:15 UTC: a copy of its deck ran at about 0.6
+us of simulated time a second over its first 86 us, which puts the whole 8.27 ms at about
+four hours on one thread.
 
 ### Error budget, measured on the model
 
