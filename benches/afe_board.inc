@@ -10,10 +10,7 @@ rrp vrp_src vrefp 1k
 rrn vrn_src vrefn 1k
 crp vrefp 0 5p
 crn vrefn 0 5p
-* clock: 500 kHz, 50 ohm, 2 ns edges, 2 pF
-vck ck_src 0 pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
-rck ck_src clk 50
-cck clk 0 2p
+.include benches/board_clock.inc
 * trim code from .param trim, 1.8 V logic
 vt5 t5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
 vt4 t4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}

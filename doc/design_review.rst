@@ -96,7 +96,8 @@ Severity: *high*, the converter misses a row of the specification or converts wr
        conv256's ``minutes = 30`` fails a longer run (30, not 15, since bq_ctrl runs in
        d_cosim: with any XSPICE instance ngspice lowers trtol to 1, which the decks set back
        to 3 with xtrtol; design-failure notes, d_cosim); power, with the routed counter on
-       transistors, also 30.
+       transistors, also 30: it runs bq_afe, then bq_ctrl fed bq_afe's bit stream, one after
+       the other (about 11 minutes; one transient of both took 27 to 30).
    * - R11
      - The DAC's ratios held by series stacks tuned at tt: gain error 0.25 % at ss_cold,
        carry DNL -0.219 LSB.

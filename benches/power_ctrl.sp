@@ -1,14 +1,11 @@
-power: supply power of bq_afe and bq_ctrl from a transient
-* row 7: bq_afe and the counter (bq_ctrl, its routed netlist of sky130_fd_sc_hd cells) on one
-* 1.8 V supply, bq_ctrl clocked by the board clock, fed BS, driving LOOP_RST
-.include cells/bq_sdm.spice
-.include cells/bq_afe.spice
-.include benches/afe_board.inc
-.param trim=32
-
-* bq_ctrl on the board's supply through a 0 V ammeter, so that its share is read apart
-vctl vdd vdd_ctl 0
-xctl vdd_ctl 0 clk rst_n start mode bs
+power_ctrl: bq_ctrl's supply power while it counts (second deck of the power bench, benches/power.py)
+* bq_ctrl's routed netlist (cells/bq_ctrl_gl.spice, sky130_fd_sc_hd cells on transistors) alone
+* on the 1.8 V supply, clocked by the board's clock, fed the bit stream BS of the first deck
+* (bs_pwl.inc, written by power.py into the run folder). Its LOOP_RST drives the load of
+* bq_afe's LOOP_RST pin in the first deck only: it does not switch in the window.
+.include benches/board_clock.inc
+vdd vdd 0 {vdd}
+xctl vdd 0 clk rst_n start mode bs
 + cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 done busy loop_rst bq_ctrl
 * the host: ideal sources, 2 ns edges. RST_N low until 0.2 us (released through two flops, at
 * the rising CLK edge of 2.5 us); START from 0.3 us, held past BUSY (design review R21) until
@@ -16,13 +13,12 @@ xctl vdd_ctl 0 clk rst_n start mode bs
 vrstn rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
 vstart start 0 pwl(0 0 0.3u 0 0.302u {vdd} 12u {vdd} 12.002u 0)
 vmode mode 0 0
+.include bs_pwl.inc
 * Rising CLK edges at 0.5 + 2k us: START synchronised at 4.5 and 6.5 us and accepted at 8.5 us,
 * 32 clocks of settling wait, LOOP_RST released on the falling edge of 73.5 us (as the routed
 * netlist does in Icarus). The window is the 8 clocks from 1 us after the release.
 
-* Gear: trapezoidal ringing resolves latch decisions wrongly (design-failure notes, whole-circuit round)
 .option method=gear
-* KLU: sparse solver, same equations (balance_error 0.7315 against 0.7320 at tt, 27 C)
 .option klu
 * Time points in the 4 ns after each CLK edge, every 0.1 ns from 0.6 ns on: the kit's cells have
 * nodes of a few fC, under the default charge tolerance, so without them a step crosses a
@@ -51,24 +47,16 @@ rbp7 bp7 0 1k
 rbp8 bp8 0 1k
 
 .control
-save i(vdd) i(vctl) i(vrp) i(vrn) v(vdd) v(vrp_src) v(xafe.vinp) v(xafe.vinn) v(loop_rst) v(busy) v(done)
+save i(vdd) v(vdd) v(loop_rst) v(busy) v(done)
 tran 10n 92.5u 0 50n
 meas tran t_accept when v(busy)=0.9 rise=1
 meas tran t_release when v(loop_rst)=0.9 fall=1
 let t1 = t_release + 1u
 let t2 = t1 + 16u
-let t0 = t1 - 2u
-let t3 = t2 - 2u
-* 8 clocks from 1 us after the release: bq_ctrl counting, the loop running
 meas tran idd avg i(vdd) from=$&t1 to=$&t2
-meas tran ictl avg i(vctl) from=$&t1 to=$&t2
-meas tran iref avg i(vrp) from=$&t1 to=$&t2
 meas tran lrst_max max v(loop_rst) from=$&t1 to=$&t2
 meas tran busy_min min v(busy) from=$&t1 to=$&t2
 meas tran done_max max v(done) from=$&t1 to=$&t2
-let vin = v(xafe.vinp) - v(xafe.vinn)
-meas tran vin1 avg vin from=$&t0 to=$&t1
-meas tran vin2 avg vin from=$&t3 to=$&t2
 let vs = v(vdd)[0]
 let accept_us = t_accept * 1e6
 let release_us = t_release * 1e6
@@ -77,19 +65,8 @@ echo "release_us = $&release_us"
 if lrst_max > vs/2 | busy_min < vs/2 | done_max > vs/2
   echo "power: bq_ctrl is not counting over the window (LOOP_RST up to $&lrst_max V, BUSY down to $&busy_min V, DONE up to $&done_max V); no figure"
 else
-  if abs(vin2 - vin1) > 1e-3*abs(vin1)
-    echo "power: the input still moves ($&vin1 V, $&vin2 V): the PTAT has not settled; no figure"
-  else
-    * the supply source carries both blocks; bq_afe's share is what the counter's ammeter does not
-    let total = -idd * vs * 1e6
-    let ctrl = ictl * vs * 1e6
-    let analog = total - ctrl
-    let refuw = abs(iref) * v(vrp_src)[0] * 1e6
-    echo "analog_uw = $&analog"
-    echo "ctrl_uw = $&ctrl"
-    echo "total_uw = $&total"
-    echo "ref_uw = $&refuw"
-  end
+  let ctrl = -idd * vs * 1e6
+  echo "ctrl_uw = $&ctrl"
 end
 .endc
 .end

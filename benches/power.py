@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""power: supply power of bq_afe and bq_ctrl at the corner's supply (row 7; a command bench).
+
+Two transients on one thread, one after the other, in the run folder ($SIGNOFF_DIR), each with
+the corner's header ($SIGNOFF_HEADER) and the listed cells ($SIGNOFF_NETLIST):
+    1. benches/power_afe.sp: bq_afe on the board converting, LOOP_RST falling at 73.5 us; its
+       supply power over 8 clocks from 1 us after the release (analog_uw), and its bit stream;
+    2. benches/power_ctrl.sp: bq_ctrl's routed netlist on transistors alone, clocked by the same
+       board clock and fed that bit stream as a PWL source; its supply power over its own
+       8-clock window from 1 us after the LOOP_RST release it makes (ctrl_uw).
+Both blocks sit on the same ideal supply, so their currents add: total_uw = analog_uw + ctrl_uw.
+The two decks agree on the release (within 10 ns) or there is no figure. One transient with
+both blocks took 1198 s against the two decks' sum (design-failure notes, power round): at
+every time point of bq_afe the 248 cells were evaluated too.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# the two decks' releases of LOOP_RST may differ by this much (s)
+RELEASE_TOL = 10e-9
+# BS edges in the PWL source (s), as the comparator's latch drives them
+EDGE = 1e-9
+
+
+def inline(path, seen=()):
+    """The deck with its project .include files inlined; other includes stay (run folder)."""
+    out = []
+    for line in open(path):
+        tok = line.split()
+        if tok and tok[0].lower() == ".include" and not os.path.isabs(tok[1]) \
+                and os.path.exists(os.path.join(ROOT, tok[1])):
+            inc = os.path.join(ROOT, tok[1])
+            if inc in seen:
+                sys.exit(f"power: {inc} includes itself")
+            out.append(inline(inc, seen + (inc,)))
+        else:
+            out.append(line)
+    return "".join(out)
+
+
+def run(wd, name):
+    """Write NAME.sp from benches/NAME.sp with header and cells, run ngspice, return figures."""
+    body = inline(os.path.join(ROOT, "benches", name + ".sp"))
+    title, rest = body.split("\n", 1)
+    deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
+    path = os.path.join(wd, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    proc = subprocess.run(["ngspice", "-b", path], cwd=wd, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(wd, name + ".log"), "w") as f:
+        f.write(log)
+    if proc.returncode != 0:
+        sys.exit(f"power: {name} exited {proc.returncode} ({name}.log)")
+    figs = {}
+    for line in log.splitlines():
+        if line.startswith("power:"):
+            print(line)
+        if re.match(r"^\s*(Error|.*simulation(s)? (aborted|interrupted))", line, re.I):
+            sys.exit(f"power: {name}: {line.strip()}")
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def bs_pwl(wd, vdd):
+    """bs.txt (time, V) of the first deck as a PWL source with EDGE-long edges at vdd/2."""
+    pts = []
+    for line in open(os.path.join(wd, "bs.txt")):
+        tok = line.split()
+        if len(tok) != 2:
+            sys.exit(f"power: bs.txt: unparsed line {line.strip()!r}")
+        pts.append((float(tok[0]), float(tok[1])))
+    if len(pts) < 2:
+        sys.exit("power: bs.txt holds no bit stream")
+    level = pts[0][1] > vdd / 2
+    pwl = [(0.0, vdd if level else 0.0)]
+    edges = 0
+    for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+        if (vb > vdd / 2) != level:
+            # the crossing, interpolated; the source moves from EDGE/2 before to EDGE/2 after
+            tc = ta + (tb - ta) * (vdd / 2 - va) / (vb - va)
+            t0 = max(tc - EDGE / 2, pwl[-1][0] + 1e-12)
+            pwl.append((t0, vdd if level else 0.0))
+            level = not level
+            pwl.append((t0 + EDGE, vdd if level else 0.0))
+            edges += 1
+    lines = ["* BS of the first deck (power_afe), written by benches/power.py: "
+             f"{edges} edges at vdd/2, {EDGE * 1e9:g} ns each"]
+    lines.append("vbs bs 0 pwl(")
+    for t, v in pwl:
+        lines.append(f"+ {t:.6e} {v:g}")
+    lines.append("+ )")
+    with open(os.path.join(wd, "bs_pwl.inc"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return edges
+
+
+def main():
+    wd = os.environ.get("SIGNOFF_DIR")
+    if not wd:
+        sys.exit("power: run through signoff (a command bench)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    afe = run(wd, "power_afe")
+    for key in ("afe_release_us", "analog_uw", "ref_uw"):
+        if key not in afe:
+            sys.exit(f"power: power_afe gave no {key}")
+    edges = bs_pwl(wd, vdd)
+    print(f"bs_edges = {edges}")
+    ctl = run(wd, "power_ctrl")
+    for key in ("accept_us", "release_us", "ctrl_uw"):
+        if key not in ctl:
+            sys.exit(f"power: power_ctrl gave no {key}")
+    gap = abs(ctl["release_us"] - afe["afe_release_us"]) * 1e-6
+    print(f"accept_us = {ctl['accept_us']:.4f}")
+    print(f"release_us = {ctl['release_us']:.4f}")
+    if gap > RELEASE_TOL:
+        sys.exit(f"power: bq_ctrl released LOOP_RST at {ctl['release_us']:.4f} us, the first "
+                 f"deck at {afe['afe_release_us']:.4f} us; no figure")
+    total = afe["analog_uw"] + ctl["ctrl_uw"]
+    print(f"analog_uw = {afe['analog_uw']:.4f}")
+    print(f"ctrl_uw = {ctl['ctrl_uw']:.4f}")
+    print(f"ref_uw = {afe['ref_uw']:.4f}")
+    print(f"total_uw = {total:.4f}")
+
+
+if __name__ == "__main__":
+    main()

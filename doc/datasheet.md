@@ -168,13 +168,13 @@ At 1.8 V, 27 C (tt), 500 kHz, from the clean-clone CI run, bash .ci/run, 2026-12
 
 | block | figure | value | how |
 |---|---|---|---|
-| all of it (row 7) | power.total_uw | 49.60 uW | the supply source's current over 8 clocks of a running conversion, bq_afe and bq_ctrl on transistors in one transient |
-| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 48.76 uW | the supply's current less bq_ctrl's |
+| all of it (row 7) | power.total_uw | 49.60 uW | analog_uw + ctrl_uw: the two blocks on the same ideal supply, over 8 clocks of a running conversion (benches/power.py) |
+| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 48.76 uW | bq_afe alone on the board, converting, LOOP_RST released at 73.5 us, BS loaded by bq_ctrl's input cell (power_afe.sp) |
 | of it: OTA1 | ota1_supply | 6.49 uA | block bench (OTA1 extracted) |
 | of it: OTA2 | ota2_supply | 3.29 uA | block bench (schematic) |
 | of it: comparator | cmp_current | 0.073 uA | block bench at 500 kHz |
 | of it: clock generator | clk_current | 1.98 uA | block bench at 500 kHz, 100 fF a phase |
-| bq_ctrl | power.ctrl_uw | 0.85 uW | its own supply ammeter in the same transient: the routed netlist (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd cells, without the wires' parasitics) counting |
+| bq_ctrl | power.ctrl_uw | 0.85 uW | the routed netlist alone (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd cells, without the wires' parasitics), clocked by the board's clock and fed bq_afe's bit stream, counting; its LOOP_RST release within 10 ns of bq_afe's deck (power_ctrl.sp) |
 | reference (from the board) | power.ref_uw | 0.021 uW | reported, not counted |
 
 Row 7 (at most 65 uW, clock generator and counter included) is met: 49.60 uW.

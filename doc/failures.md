@@ -491,3 +491,24 @@ the bench's 30. Not mended: the margin is thin. Forced points to 2.5 ns only and
 window gave 49.59 uW in 1190 s against 1282 s (ngspice runs in /tmp, 2026-12-25 09:25 UTC,
 three runs at once): 7 %, not taken; the cost is bq_ctrl's 248 cells evaluated at every time
 point of both blocks.
+
+## The power run timed out in CI
+Cause: the one transient of bq_afe with bq_ctrl's routed netlist took 27.3 minutes in the
+clean-clone CI run of 2026-12-25 08:38 UTC against the bench's 30, and the project's CI run
+after it failed (SIGNOFF FAIL, spec, after 3013 s; the part of its output on record does not
+name the row, and power is the run with the least margin). On this machine at 12:10 UTC the
+same deck took about 30 minutes beside seven other runs (signoff sim ... power --corner tt):
+49.604 uW. Of its cost, bq_afe alone over the same 92.5 us is 81 s (7990 time points, ngspice
+in /tmp, 2026-12-25); bq_ctrl alone on transistors is 10 to 13 minutes (18421 points): each
+time point of either block evaluated all 248 cells.
+Fix: the power bench is a command (benches/power.py) that runs the two blocks one after the
+other on one thread, both on the same ideal 1.8 V supply, whose currents add: power_afe.sp,
+bq_afe with LOOP_RST falling at 73.5 us and BS loaded by bq_ctrl's input cell (2.2 fF), writes
+its bit stream; power_ctrl.sp runs the routed bq_ctrl fed that stream as a PWL source and
+measures its own release, which must agree with the first deck's within 10 ns, else no
+figure. signoff sim signoff/bisque.toml power --corner tt (2026-12-25 12:55 UTC, beside
+four other runs): analog_uw 48.746, ctrl_uw 0.865, total_uw 49.611 (49.604 in one transient),
+release 73.502 us in both, 56 s and 590 s. Tried on bq_ctrl alone and not taken (ngspice in
+/tmp, 2026-12-25, beside four to six other runs): device bypass 720 s against 799 s; no
+time-step limit 884 s (25568 points); limits of 20 and 100 ns 758 and 672 s; reltol 3e-3
+627 s (ctrl_uw 0.856 against 0.859). Load moved these times as much as the options did.
