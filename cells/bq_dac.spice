@@ -30,13 +30,26 @@ XMB   vb  vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48
 XMPT  pt1 gp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPTC gp  gp pt1 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPS  ps1 gp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPSC gs  gp ps1 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPSC gd  gp ps1 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * low bits: unit W 16 L 20 (320 um2, 5 nA), one instance a bit
 * 0.3 nA/um: gm/ID 25, VGS 0.38 V, L 20, tt table; area set by the carry DNL
 XMTD  ns  gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=40 mult=40 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* MTDC: as MCI
-XMTDC gs  IIN ns VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MTDC: as MCI; its drain GD takes the fold's 200 nA and drives the line through MBF
+XMTDC gd  IIN ns VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gate buffer of the low-bit line (beta helper): MBF drives the 63 + 40 unit gates (about
+* 120 pF in weak inversion) from GD, so the line settles with the gm of MBF and MBS, not MTD's
+* 5 uS (about 24 us at tt); MBS is the follower's diode load, so a rising line is pulled back
+* as hard as it is pushed (no fixed sink: a class-A sink with an integrating GD limit-cycles)
+* MBF: lvt L 1, 2 uA on W 16: 0.12 uA/um, gm/ID 23, VGS 0.45 V, L 1, tt table;
+*   GD = GS + VGS: 1.05 V at ss, 1.62 V, -40 C: MPSC VSD 0.12 V against VDsat 0.04 V
+XMBF VDD gd gs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MBS: lvt L 2 diode at GS: 24 nA/um at VGS 0.38 V (tt table), 31 at ss_cold, 20 at ff_hot;
+*   W 80: 1.9 uA at tt, 2.5 uA at ss_cold, 1.5 uA at ff_hot (GS follows the fold)
+XMBS gs gs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CBZ: the loop's dominant pole at GD, 11 pF: gm(MTD)/2 / CBZ = 0.23 Mrad/s, under the line's
+*   pole (gm(MBF) + gm(MBS)) / 120 pF = 0.75 Mrad/s; 7 pF was at the edge (ringing), 5 pF unstable
+XCBZ gd VSS sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 XB5 t5 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=32 mult=32 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XB4 t4 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XB3 t3 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
