@@ -48,7 +48,8 @@ XMBF VDD gd gs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.3
 *   W 80: 1.9 uA at tt, 2.5 uA at ss_cold, 1.5 uA at ff_hot (GS follows the fold)
 XMBS gs gs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * CBZ: the loop's dominant pole at GD, 11 pF: gm(MTD)/2 / CBZ = 0.23 Mrad/s, under the line's
-*   pole (gm(MBF) + gm(MBS)) / 120 pF = 0.75 Mrad/s; 7 pF was at the edge (ringing), 5 pF unstable
+*   pole (gm(MBF) + gm(MBS)) / 120 pF = 0.75 Mrad/s; 7.2 pF rang (+-0.1 %, 12 us period, 94 us
+*   to settle), 29 pF was slow (143 us); design-failure notes, DAC start-up
 XCBZ gd VSS sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 XB5 t5 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=32 mult=32 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XB4 t4 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
