@@ -55,8 +55,10 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the reading function and the trim's target, a design constant (design review R19)
+# (the run judges the committed f, so it reports reading_current missed whenever f is stale:
+# its exit status is not the fit's; cp fails if the run wrote no reading.json)
 reading:
-	signoff sim $(CONFIG) model_fit --corner tt --samples 0
+	-signoff sim $(CONFIG) model_fit --corner tt --samples 0
 	cp build/signoff/bisque.sim.model_fit/spec/model_fit/tt/reading.json model/reading.json
 
 pytest:

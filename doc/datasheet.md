@@ -41,7 +41,7 @@ Every figure below names its run: unless a line says otherwise, the clean-clone 
 | DONE rises, BUSY falls | N + 33 T after acceptance | COUNT loaded on the same edge |
 | conversion time | 256: 0.58 ms; 4096: 8.26 ms | from START to DONE, with the synchroniser |
 | after RST_N | DONE, BUSY low, COUNT 0, LOOP_RST high | the reset test of the Icarus bench (row ctrl_reset) |
-| after power-up | first START at least 1 ms after VDD is up | the DAC's low-bit line settles in about 300 us at tt (conv_ramp); a START during the ramp converts an input still rising (count 152 against 154 settled); other corners not run |
+| after power-up | first START at least 200 us after VDD is up | a START during the 10 us supply ramp converts a settled input at tt (conv_ramp: the input moves 0.05 % over the conversion, count_ramp met); the input settles to 0.1 % 84 us after the ramp's start at tt, 115 us at ss -40 C 1.62 V, 66 us at ff 105 C 1.98 V (chain runs from the ramp, ngspice, 2026-12-25), while bq_ctrl releases the loop about 75 us after a START given during the ramp; conv_ramp runs at tt only |
 
 A START while BUSY is ignored; a START held high across DONE starts no second conversion
 (it is taken on its rising edge). RST_N low in a conversion stops it at once.
@@ -65,18 +65,18 @@ Trim (once, at a die temperature T0 known to ±0.5 C, trim/bq_trim.py):
 T = f(mu) = c3 mu^3 + c2 mu^2 + c1 mu + c0 (T in C, mu = COUNT / N), the same polynomial for
 every part (design review R19), fitted to the model's nominal part at tt (no mismatch) at code
 32 and 1.8 V over -40 .. 105 C (model/fit_reading.py, `make reading`; model/reading.json,
-2026-12-25 02:41 UTC, corner tt, 1.8 V); the fit's own largest error is 0.004 C.
+2026-12-25 13:11 UTC, corner tt, 1.8 V); the fit's own largest error is 0.004 C.
 
 | coefficient | value |
 |---|---|
-| c3 | -51.649229 |
-| c2 | 73.583276 |
-| c1 | 475.713450 |
-| c0 | -272.083313 |
+| c3 | -36.513962 |
+| c2 | 48.363884 |
+| c1 | 489.614962 |
+| c0 | -274.601010 |
 
-The trim's target uses the inverse, mu_ideal(T) = 8.0713e-10 T^3 + 7.9577e-08 T^2 + 1.961031e-03 T + 0.543675
-(mu_ideal(27 C) = 0.596697), and the residue band of a reset 4096-clock conversion near it,
--0.373 .. 1.090 counts, centre 0.359 (design review R18).
+The trim's target uses the inverse, mu_ideal(T) = 5.7124e-10 T^3 + 8.3943e-08 T^2 + 1.961427e-03 T + 0.543640
+(mu_ideal(27 C) = 0.596671), and the residue band of a reset 4096-clock conversion near it,
+-0.407 .. 1.204 counts, centre 0.398 (design review R18).
 With 256 clocks, use the same f with mu = COUNT / 256 (its quantisation is 2 C a count).
 
 ## Rows

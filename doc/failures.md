@@ -459,6 +459,32 @@ before the release. The remedy is a buffered low-bit line (its gates driven by a
 not by the diode) or a smaller one, which the carry DNL (dac_carry_dnl) sets; or a power-up
 wait in bq_ctrl of about 1 ms after RST_N, which every whole-circuit run would then simulate.
 Not mended.
+Third attempt (2026-12-25), a buffered low-bit line: the fold's 200 nA goes into the
+cascode's drain GD, and an lvt source follower (MBF, about 2 uA) drives the line from GD
+against a diode load (MBS), with 11 pF at GD as the loop's dominant pole. The second attempt's
+analysis was off: the line is about 120 pF (weak-inversion gate capacitance), not 280 pF, so
+its tail was about 24 us, and most of the delay was the line's slow charge (GS 0.165 to
+0.33 V from 52 to 115 us). Chain runs (bq_ptat, bq_dac, bq_s2d from a 10 us supply ramp,
+every node at zero, Gear; ngspice in /tmp, 2026-12-25), time to Vin within 0.1 % of its value
+at 500 us, before and after: tt 27 C 1.8 V 233.5 and 84.4 us; ss -40 C 1.62 V 333.1 and
+115.1 us; ff 105 C 1.98 V 169.0 and 65.9 us; tt at code 63 245.4 and 87.7 us. The chain's
+current itself appears only at about 52 us (the PTAT's start). conv_ramp
+(signoff sim signoff/bisque.toml conv_ramp --corner tt, 2026-12-25 12:55 UTC): the input moved
+0.050 % over the conversion, count 153, count_error 0.19: count_ramp met at tt. Cost: 1.9 uA
+more at tt; dac_gain_err 0.080 to 0.090 % at tt, 0.093 to 0.107 at ss_cold, 0.035 to 0.075
+at ff_hot (GD sits a follower's VGS above the line, so MTDC's drain and MPSC's headroom moved;
+limit 0.2 %); chain_supply, s2d_headroom, ptat_settle unchanged. Tried on the way and not
+taken: a fixed 1 uA sink under the follower with a series 2 Mohm and 2.9 pF at GD oscillated
+(period about 37 us, GS 0.19 to 0.69 V): the resistor left GD resistive where the follower's
+gate and node NS add poles, and the fixed sink discharged the line at 7 mV/us while GD wound
+up on the capacitor; a diode load with 0.57 Mohm in series with 2.9 or 7.2 pF oscillated at
+about 110 kHz; a plain 7.2 pF rang (+-0.1 %, 12 us period, 94 us to settle), 29 pF was slow
+(143 us); a 4 uA follower with 4 pF left the low bits off (Vin 0.335 against 0.364 V).
+Stability was checked by a 10 fC kick into GS from the operating point at tt, ss -40 C and
+ff 105 C (it dies out), not by a loop-gain run: no phase margin is measured.
+At ss, -40 C the input settles 115 us after the ramp's start, later than the release after a
+START during the ramp (about 75 us): the datasheet asks for the first START 200 us after
+power-up; conv_ramp runs at tt only.
 
 ## The routed counter lost its state in the power transient
 Cause: bq_ctrl's routed netlist on transistors (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd
