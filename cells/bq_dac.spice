@@ -41,15 +41,21 @@ XMTDC gd  IIN ns VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2
 * 120 pF in weak inversion) from GD, so the line settles with the gm of MBF and MBS, not MTD's
 * 5 uS (about 24 us at tt); MBS is the follower's diode load, so a rising line is pulled back
 * as hard as it is pushed (no fixed sink: a class-A sink with an integrating GD limit-cycles)
-* MBF: lvt L 1, 2 uA on W 16: 0.12 uA/um, gm/ID 23, VGS 0.45 V, L 1, tt table;
-*   GD = GS + VGS: 1.05 V at ss, 1.62 V, -40 C: MPSC VSD 0.12 V against VDsat 0.04 V
+* MBF: lvt L 1, W 16, carries MBS's current: 3.7 uA at tt, 0.23 uA/um, gm/ID 21, VGS 0.47 V,
+*   L 1, tt table; GD = GS + VGS: MPSC keeps 74 mV at ss, 1.62 V, -40 C (operating point of
+*   dac_line's deck, 2026-12-25; dac_gain_err 0.108 % there)
 XMBF VDD gd gs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MBS: lvt L 2 diode at GS: 24 nA/um at VGS 0.38 V (tt table), 31 at ss_cold, 20 at ff_hot;
-*   W 80: 1.9 uA at tt, 2.5 uA at ss_cold, 1.5 uA at ff_hot (GS follows the fold)
-XMBS gs gs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*   W 160: 3.7 uA at tt, 6.6 uA at ss_cold, 2.1 uA at ff_hot, 105 C (operating points of
+*   dac_line's deck; GS follows the fold); its gm with
+*   MBF's sets the line's pole, which the loop's margin at 105 C needs (below)
+XMBS gs gs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * CBZ: the loop's dominant pole at GD, 11 pF: gm(MTD)/2 / CBZ = 0.23 Mrad/s, under the line's
-*   pole (gm(MBF) + gm(MBS)) / 120 pF = 0.75 Mrad/s; 7.2 pF rang (+-0.1 %, 12 us period, 94 us
-*   to settle), 29 pF was slow (143 us); design-failure notes, DAC start-up
+*   pole (gm(MBF) + gm(MBS)) / 120 pF, about 1.5 Mrad/s at tt; at 105 C the line's pole falls.
+*   dac_line's pm_deg at ff_hot, 105 C: W 80 and 11 pF 39 deg, W 80 and 16 pF 58 deg (but the
+*   input drifted 0.31 % over conv_ramp's conversion), W 120 and 11 pF 47 deg, W 160 and
+*   11 pF 53 deg; 7.2 pF rang (+-0.1 %, 12 us period), 29 pF was slow (143 us);
+*   design-failure notes, DAC start-up
 XCBZ gd VSS sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 XB5 t5 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=32 mult=32 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XB4 t4 gs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -202,11 +202,16 @@ Severity: *high*, the converter misses a row of the specification or converts wr
    * - case 3
      - The settling wait before counting has no length.
      - high
-     - bq_ctrl holds LOOP_RST ≥ 32 clocks after START.
+     - bq_ctrl holds LOOP_RST ≥ 32 clocks after START; bq_dac's low-bit line is buffered
+       (a follower from the diode's cascode drain), so the input settles about 84 us after the
+       ramp's start at tt rather than 233 us (design-failure notes, conv_ramp); the datasheet
+       asks for the first START 200 us after power-up (115 us at ss, -40 C).
      - project row ``count_ramp`` (conv_ramp: START during the supply ramp, the count judged
        against 256 vin/vref of the same run with its input settled); locked row
        ``ctrl_bench`` (LOOP_RST held at least 32 clocks before every release); conv256
        voids count_error when its input moved over the conversion.
+       Project row ``dac_line_pm`` (the buffer's loop, phase margin from a step's overshoot,
+       at every corner, -40 and 105 C).
    * - case 4
      - DONE undefined between conversions: a trim read can take a stale COUNT.
      - high

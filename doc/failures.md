@@ -471,7 +471,8 @@ at 500 us, before and after: tt 27 C 1.8 V 233.5 and 84.4 us; ss -40 C 1.62 V 33
 current itself appears only at about 52 us (the PTAT's start). conv_ramp
 (signoff sim signoff/bisque.toml conv_ramp --corner tt, 2026-12-25 12:55 UTC): the input moved
 0.050 % over the conversion, count 153, count_error 0.19: count_ramp met at tt. Cost: 1.9 uA
-more at tt; dac_gain_err 0.080 to 0.090 % at tt, 0.093 to 0.107 at ss_cold, 0.035 to 0.075
+more at tt (3.7 uA with MBS as finally sized, below: power total_uw 56.33 against 49.61,
+signoff sim ... power --corner tt, 2026-12-25 13:44 UTC); dac_gain_err 0.080 to 0.090 % at tt, 0.093 to 0.107 at ss_cold, 0.035 to 0.075
 at ff_hot (GD sits a follower's VGS above the line, so MTDC's drain and MPSC's headroom moved;
 limit 0.2 %); chain_supply, s2d_headroom, ptat_settle unchanged. Tried on the way and not
 taken: a fixed 1 uA sink under the follower with a series 2 Mohm and 2.9 pF at GD oscillated
@@ -480,8 +481,17 @@ gate and node NS add poles, and the fixed sink discharged the line at 7 mV/us wh
 up on the capacitor; a diode load with 0.57 Mohm in series with 2.9 or 7.2 pF oscillated at
 about 110 kHz; a plain 7.2 pF rang (+-0.1 %, 12 us period, 94 us to settle), 29 pF was slow
 (143 us); a 4 uA follower with 4 pF left the low bits off (Vin 0.335 against 0.364 V).
-Stability was checked by a 10 fC kick into GS from the operating point at tt, ss -40 C and
-ff 105 C (it dies out), not by a loop-gain run: no phase margin is measured.
+Stability was first checked only by a 10 fC kick into GS (it died out at tt, ss -40 C and
+ff 105 C). The bench that came with the buffer, dac_line (a 5 nA step into GD, phase margin
+of a two-pole loop from the line's overshoot; project row dac_line_pm at least 45 deg), read
+43.6 deg at tt, 105 C and 39.3 deg at ff_hot, 105 C (overshoot 29.8 %): at 105 C MBS carries
+less (2 uA at ff) and the line's pole falls. CBZ 16 pF gave 58 deg there but the input then
+drifted 0.313 % over conv_ramp's conversion (no count_error); 13.4 pF with MBS W 120 57 deg.
+Fix: CBZ stays 11 pF and MBS doubles to W 160 (3.7 uA at tt): dac_line at every corner,
+-40 and 105 C, 52.7 deg worst (ff_hot, 105 C), signoff sim signoff/bisque.toml dac_line,
+2026-12-25; MPSC keeps 74 mV at ss, 1.62 V, -40 C and dac_gain_err there is 0.108 %.
+conv_ramp with it (2026-12-25 13:38 UTC): the input moved 0.051 %, count 154 (conv256's
+settled count at tt), count_error 1.19: count_ramp met.
 At ss, -40 C the input settles 115 us after the ramp's start, later than the release after a
 START during the ramp (about 75 us): the datasheet asks for the first START 200 us after
 power-up; conv_ramp runs at tt only.
