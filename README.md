@@ -47,10 +47,11 @@ said there and in the design-failure notes.
 Every row of the specification (the locked limits) and the project's own rows, from one
 whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff run
 signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone of commit
-c32d822, CI=true and an empty HOME, this machine (8 cores), started 2026-12-25 08:38 UTC;
-wall time 2581 s (43 minutes). It ended SIGNOFF OPEN: everything that failed is in
-signoff/pending (mod_offset_on_sigma and count_ramp). Row 7, power, is met with the counter
-on transistors: 49.60 uW against 65. Both configurations' faults passed: the layout fault (LVS), the start-up fault
+161758a, CI=true and an empty HOME, this machine (8 cores), started 2026-12-25 13:55 UTC;
+wall time 2545 s (42 minutes). It ended SIGNOFF OPEN: everything that failed is in
+signoff/pending (mod_offset_on_sigma, 50 of 51 rows met). Row 7, power, is met with the
+counter on transistors: 56.33 uW against 65 (49.61 before bq_dac's low-bit line got its
+buffer, which count_ramp needed: design-failure notes, conv_ramp). Both configurations' faults passed: the layout fault (LVS), the start-up fault
 (ptat_settle), the logic fault (ctrl_bench) and the capacitor-ratio fault (model_trim_tt).
 The datasheet (doc/datasheet.md) gives the same rows with what each was simulated on.
 
@@ -63,25 +64,25 @@ on block runs of the cells at each corner and sample; ctrl_bench and ctrl_reset 
 simulation, ctrl_route and the slack rows the routed block in OpenSTA; every other row is on
 the schematic netlists.
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822). Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a). Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state |
 |---|---|---|---|---|---|
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9647 counts | ss_cold temp=-40 | met |
-| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.17 counts | tt | met |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9739 counts | ss_cold temp=-40 | met |
+| count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.179 counts | tt | met |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met |
 | ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.65 us | ss_cold temp=105 | met |
-| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1306 % | ss_cold sample 19 | met |
-| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.616 C | ff_hot sample 1 | met |
-| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.616 C | ff_hot sample 1 | stretch, missed |
-| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 17 | stretch, missed |
-| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 49.6 uW | tt | met |
-| model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=-40 | met |
+| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1241 % | tt sample 11 | met |
+| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.445 C | ss_cold sample 16 | met |
+| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.445 C | ss_cold sample 16 | stretch, met |
+| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | ss_cold sample 6 | stretch, missed |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 56.33 uW | tt | met |
+| model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=27 | met |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported |
 | mod_offset_chop_off | modulator input-referred offset, chopping off, sigma | reported | 1.543e+04 uV | tt, sigma of 20 samples | reported |
@@ -92,19 +93,20 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (co
 | ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met |
 | ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met |
 | chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.9532 counts | tt sample 1 | met |
-| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | | | pending (not measured) |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 1.123 counts | tt sample 3 | met |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | 1.189 counts | tt | met |
 | int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met |
 | int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met |
 | mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending |
 | startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met |
-| dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.09342 % | ss_cold | met |
-| dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.1453 LSB | tt, 3sigma of 20 samples | met |
-| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02608 % | ss_cold temp=105 | met |
-| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.16 mV | ss_cold temp=105 | met |
+| dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.1078 % | ss_cold | met |
+| dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.115 LSB | tt, 3sigma of 20 samples | met |
+| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02611 % | ss_cold temp=105 | met |
+| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.18 mV | ss_cold temp=105 | met |
 | ptat_offset_sigma | PTAT loop additive offset as dVBE, sigma of 20 samples (error budget: 150 uV) | ≤ 150 uV | 116.2 uV | tt, sigma of 20 samples | met |
 | s2d_offset_sigma | S2D additive offset as dVBE, sigma of 20 samples (error budget: 100 uV) | ≤ 100 uV | 82.49 uV | tt, sigma of 20 samples | met |
 | ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.45 us | tt sample 4 | met |
+| dac_line_pm | bq_dac's low-bit line buffer loop, phase margin from the step's overshoot (two-pole loop) | ≥ 45 deg | 52.71 deg | ff_hot temp=105 | met |
 | ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.96 dB | tt | met |
 | ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.87 dB | ss_cold temp=105 | met |
 | ota1_settling | OTA1 DM loop time constant 1/(2 pi fc), the slower network: 7 tau within the 0.95 us phase | ≤ 110 ns | 28.37 ns | ss_cold temp=-40 | met |
@@ -121,33 +123,37 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (co
 | clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met |
 | clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met |
 | cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met |
-| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met |
-| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00184 % | tt | met |
+| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.005 C | tt | met |
+| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00232 % | tt | met |
 
-model_match: the model's count and the whole circuit's (bq_ctrl's COUNT) at tt differ by one
-count at -40, 27 and 105 C (119 / 120, 153 / 154, 192 / 193); the balance errors are the
-model's -0.006 .. +0.001 against the circuit's +0.196 .. +0.297 count, so about a quarter
+model_match: the model's count and the whole circuit's (bq_ctrl's COUNT) at tt are equal at
+-40 and 105 C (120, 193) and differ by one count at 27 C (153 / 154); the balance errors are the
+model's -0.006 .. +0.001 against the circuit's +0.195 .. +0.296 count, so about a quarter
 count of the circuit's charge balance is not in the model (the chopped modulator's residual
 offset is the likeliest part; the model leaves it out, see the datasheet).
 
-The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml) has no
-result yet. A first run (01:37 UTC on 2026-12-25, before xtrtol) was stopped unfinished after
-2 h 17 min to free the cores for a CI run. A second (08:38 UTC on 2026-12-25, commit c32d822)
-was still running when this was written, at 11:15 UTC: a copy of its deck ran at about 0.6
-us of simulated time a second over its first 86 us, which puts the whole 8.27 ms at about
-four hours on one thread.
+The 4096-clock whole-circuit conversion (`make convert4096`, signoff/long.toml, bq_ctrl in
+d_cosim with MODE 1), run once at tt, 27 C, code 32, on commit 6a68410 (before bq_dac's
+low-bit line buffer), started 2026-12-25 12:11 UTC, 2 h 13 min on one thread beside other
+runs: COUNT 2450 at DONE (the comparator's ones agree), Vin 0.36248 V, Vref 0.60718 V,
+4096 Vin/Vref = 2445.27, count_error 4.73 counts (0.12 %), balance_error 4.38 counts; the
+input moved 0.0001 % over the conversion, no bad bits, CHOP toggled on every clock. The
+balance error is 16 times conv256's (0.27 count at tt): a fixed offset of the modulator of
+about 4.4 / 4096 x 0.607 V = 0.65 mV at its input, of the order of mod_offset's samples
+(+242 .. +1162 uV, pending); the one-point trim takes it out with the gain. f, as then committed, reads the
+untrimmed count as 30.28 C. Earlier runs (01:37 and 08:38 UTC) were stopped unfinished.
 
 ### Error budget, measured on the model
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 08:38 UTC, 8 cores, 43 min (commit c32d822); 61 parts (model_trim's corners and mismatch samples).
+Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a); 61 parts (model_trim's corners and mismatch samples).
 
 | part of the error after trim | worst | mean | architecture's budget for it |
 |---|---|---|---|
-| trim residual: the gain error left at 27 C, alone | 0.49 K | 0.25 K | trim residual (row 5) 0.68 K |
-| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.22 K | 0.40 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
+| trim residual: the gain error left at 27 C, alone | 0.47 K | 0.23 K | trim residual (row 5) 0.68 K |
+| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.22 K | 0.39 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
 | the chain at 1.62 or 1.98 V against 1.8 V | 0.10 K | 0.10 K | supply drift 0.19 K |
-| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.20 K | 0.13 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
-| all together (row 6) | 1.62 K | 0.62 K | 2.84 K (row 6: 3 K) |
+| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.17 K | 0.12 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
+| all together (row 6) | 1.45 K | 0.60 K | 2.84 K (row 6: 3 K) |
 
 The parts' worst values fall at different temperatures, supplies and parts, so they do not add up to the total's.
 
@@ -157,28 +163,30 @@ With any XSPICE instance (bq_ctrl in d_cosim) ngspice lowers trtol to 1 for the 
 circuit; the whole-circuit decks set it to 3 with xtrtol (design-failure notes, d_cosim),
 which cut their time by about a third against the CI run of 03:54 UTC (16 to 21 minutes). They still take
 11 to 15 minutes under CI's load, against the architecture's 10 at tt and 15 at any point.
-The power run, bq_afe with the routed counter on transistors, takes 27 minutes under the
-same load (20 minutes with two other runs beside it) against the bench's 30: the margin is
-thin, and a slower machine would time it out (design-failure notes, power).
+The power run takes its two blocks one after the other (bq_afe, then bq_ctrl's routed
+netlist fed bq_afe's bit stream): 14.6 minutes under this load against 27.3 for the one
+transient of both in the CI run of 08:38 UTC, which a CI run after it timed out
+(design-failure notes, power).
 
 | run | wall time |
 |---|---|
-| conv256, tt 27 C | 10.8 min |
-| conv256, tt -40 / 105 C | 12.0 / 10.5 min |
-| conv256, ss_cold -40 / 105 C | 12.8 / 10.9 min |
-| conv256, ff_hot -40 / 105 C | 14.3 / 10.8 min |
-| conv256, mismatch samples 1 .. 4 | 12.6 .. 13.2 min |
-| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 15.1 / 14.2 / 13.3 min |
-| conv_ramp | 12.5 min |
-| power (bq_afe and bq_ctrl's routed netlist on transistors) | 27.3 min |
-| model_trim, 60 runs | 31 .. 45 s each |
-| model_fit | 32 s |
-| ctrl_flow (stock ORFS, two threads, and the STA) | 141 s |
-| ctrl_test | 1 s |
-| whole CI run | 2581 s (43 min) |
+| conv256, tt 27 C | 11.9 min |
+| conv256, tt -40 / 105 C | 12.8 / 11.3 min |
+| conv256, ss_cold -40 / 105 C | 13.7 / 11.6 min |
+| conv256, ff_hot -40 / 105 C | 15.1 / 11.8 min |
+| conv256, mismatch samples 1 .. 4 | 11.1 .. 11.8 min |
+| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 13.6 / 12.2 / 12.1 min |
+| conv_ramp | 13.0 min |
+| power (bq_afe, then bq_ctrl's routed netlist on transistors) | 14.6 min |
+| sdm_swing, six runs | 5.4 .. 7.5 min |
+| model_trim, 60 runs | 31 .. 50 s each |
+| model_fit | 34 s |
+| ctrl_flow (stock ORFS, two threads, and the STA) | 146 s |
+| ctrl_test | 2 s |
+| whole CI run | 2545 s (42 min) |
 
-From the run folders' command and log files of the CI run. A ninth run, `make convert4096`,
-shared the 8 cores with it throughout.
+From the run folders' command and log files of the CI run. Other runs shared the 8 cores
+with it: `make convert4096`'s two runs, one until 14:24 UTC and one throughout.
 
 ### OTA1 layout
 
