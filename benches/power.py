@@ -10,8 +10,9 @@ the corner's header ($SIGNOFF_HEADER) and the listed cells ($SIGNOFF_NETLIST):
        8-clock window from 1 us after the LOOP_RST release it makes (ctrl_uw).
 Both blocks sit on the same ideal supply, so their currents add: total_uw = analog_uw + ctrl_uw.
 The two decks agree on the release (within 10 ns) or there is no figure. One transient with
-both blocks took 1198 s against the two decks' sum (design-failure notes, power round): at
-every time point of bq_afe the 248 cells were evaluated too.
+both blocks took 1198 s alone on the machine and 27 minutes under CI's load, the two decks
+56 s and 590 s beside four other runs (design-failure notes, the power run timed out in CI):
+in one transient the 248 cells were evaluated at every time point of bq_afe too.
 """
 import os
 import re

@@ -533,7 +533,7 @@ Cause: the one transient of bq_afe with bq_ctrl's routed netlist took 27.3 minut
 clean-clone CI run of 2026-12-25 08:38 UTC against the bench's 30, and the project's CI run
 after it failed (SIGNOFF FAIL, spec, after 3013 s; the part of its output on record does not
 name the row, and power is the run with the least margin). On this machine at 12:10 UTC the
-same deck took about 30 minutes beside seven other runs (signoff sim ... power --corner tt):
+same deck took 27 minutes beside four to six other runs (signoff sim ... power --corner tt):
 49.604 uW. Of its cost, bq_afe alone over the same 92.5 us is 81 s (7990 time points, ngspice
 in /tmp, 2026-12-25); bq_ctrl alone on transistors is 10 to 13 minutes (18421 points): each
 time point of either block evaluated all 248 cells.
