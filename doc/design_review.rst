@@ -203,9 +203,9 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - The settling wait before counting has no length.
      - high
      - bq_ctrl holds LOOP_RST ≥ 32 clocks after START; bq_dac's low-bit line is buffered
-       (a follower from the diode's cascode drain), so the input settles about 84 us after the
+       (a follower from the diode's cascode drain), so the input settles about 82 us after the
        ramp's start at tt rather than 233 us (design-failure notes, conv_ramp); the datasheet
-       asks for the first START 200 us after power-up (115 us at ss, -40 C).
+       asks for the first START 200 us after power-up (117 us at ss, -40 C).
      - project row ``count_ramp`` (conv_ramp: START during the supply ramp, the count judged
        against 256 vin/vref of the same run with its input settled); locked row
        ``ctrl_bench`` (LOOP_RST held at least 32 clocks before every release); conv256
