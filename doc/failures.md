@@ -492,7 +492,7 @@ Fix: CBZ stays 11 pF and MBS doubles to W 160 (3.7 uA at tt): dac_line at every 
 2026-12-25; MPSC keeps 74 mV at ss, 1.62 V, -40 C and dac_gain_err there is 0.108 %.
 conv_ramp with it (2026-12-25 13:38 UTC): the input moved 0.051 %, count 154 (conv256's
 settled count at tt), count_error 1.19: count_ramp met.
-The chain runs again with it (ngspice in /tmp, 2026-12-25 15:05 UTC): Vin within 0.1 % at
+The chain runs again with it (ngspice in /tmp, 2026-12-25 14:40 UTC): Vin within 0.1 % at
 82.0 us at tt, 117.0 us at ss, -40 C, 1.62 V, 63.4 us at ff, 105 C, 1.98 V.
 At ss, -40 C the input settles 117 us after the ramp's start, later than the release after a
 START during the ramp (about 75 us): the datasheet asks for the first START 200 us after
