@@ -141,7 +141,7 @@ input moved 0.0001 % over the conversion, no bad bits, CHOP toggled on every clo
 balance error is 16 times conv256's (0.27 count at tt): a fixed offset of the modulator of
 about 4.4 / 4096 x 0.607 V = 0.65 mV at its input, of the order of mod_offset's samples
 (+242 .. +1162 uV, pending); the one-point trim takes it out with the gain. f, as then committed, reads the
-untrimmed count as 30.28 C. Earlier runs (01:37 and 08:38 UTC) were stopped unfinished.
+untrimmed count as 30.28 C. Earlier runs (01:37 and 08:38 UTC) did not finish.
 
 ### Error budget, measured on the model
 
@@ -165,8 +165,9 @@ which cut their time by about a third against the CI run of 03:54 UTC (16 to 21 
 11 to 15 minutes under CI's load, against the architecture's 10 at tt and 15 at any point.
 The power run takes its two blocks one after the other (bq_afe, then bq_ctrl's routed
 netlist fed bq_afe's bit stream): 14.6 minutes under this load against 27.3 for the one
-transient of both in the CI run of 08:38 UTC, which a CI run after it timed out
-(design-failure notes, power).
+transient of both in the CI run of 08:38 UTC; its time-out is the likely cause of the
+failed CI run after that one, whose output on record does not name the row (design-failure
+notes, power).
 
 | run | wall time |
 |---|---|
