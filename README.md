@@ -141,7 +141,12 @@ input moved 0.0001 % over the conversion, no bad bits, CHOP toggled on every clo
 balance error is 16 times conv256's (0.27 count at tt): a fixed offset of the modulator of
 about 4.4 / 4096 x 0.607 V = 0.65 mV at its input, of the order of mod_offset's samples
 (+242 .. +1162 uV, pending); the one-point trim takes it out with the gain. f, as then committed, reads the
-untrimmed count as 30.28 C. Earlier runs (01:37 and 08:38 UTC) did not finish.
+untrimmed count as 30.28 C. A second run, on commit 1c69746 (the low-bit line buffered, its
+diode load MBS at W 80, half its final width, which moves the line's dynamics, not its DC
+point), started 13:08 UTC and took 2 h 22 min beside the CI run: COUNT 2450 again, Vin
+0.36246 V, count_error 4.86 counts, balance_error 4.38 counts, input drift 0.0001 %, no bad
+bits, CHOP on every clock. No run was made with MBS at W 160. Earlier runs (01:37 and
+08:38 UTC) did not finish.
 
 ### Error budget, measured on the model
 
