@@ -15,58 +15,28 @@ both blocks took 1198 s alone on the machine and 27 minutes under CI's load, the
 in one transient the 248 cells were evaluated at every time point of bq_afe too.
 """
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+sys.path.insert(0, ROOT)
+from model.blocks import BlockRunError, bench_deck  # noqa: E402
+
 # the two decks' releases of LOOP_RST may differ by this much (s)
 RELEASE_TOL = 10e-9
 # BS edges in the PWL source (s), as the comparator's latch drives them
 EDGE = 1e-9
 
 
-def inline(path, seen=()):
-    """The deck with its project .include files inlined; other includes stay (run folder)."""
-    out = []
-    for line in open(path):
-        tok = line.split()
-        if tok and tok[0].lower() == ".include" and not os.path.isabs(tok[1]) \
-                and os.path.exists(os.path.join(ROOT, tok[1])):
-            inc = os.path.join(ROOT, tok[1])
-            if inc in seen:
-                sys.exit(f"power: {inc} includes itself")
-            out.append(inline(inc, seen + (inc,)))
-        else:
-            out.append(line)
-    return "".join(out)
-
-
 def run(wd, name):
-    """Write NAME.sp from benches/NAME.sp with header and cells, run ngspice, return figures."""
-    body = inline(os.path.join(ROOT, "benches", name + ".sp"))
-    title, rest = body.split("\n", 1)
-    deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-            f".include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
-    path = os.path.join(wd, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    proc = subprocess.run(["ngspice", "-b", path], cwd=wd, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(wd, name + ".log"), "w") as f:
-        f.write(log)
-    if proc.returncode != 0:
-        sys.exit(f"power: {name} exited {proc.returncode} ({name}.log)")
-    figs = {}
-    for line in log.splitlines():
+    """benches/NAME.sp with the corner's header and cells (model/blocks.py's bench_deck): its
+    figures; its own 'power:' lines (why it gave no figure) are printed."""
+    try:
+        figs = bench_deck(name, wd)
+    except BlockRunError as e:
+        sys.exit(f"power: {e}")
+    for line in open(os.path.join(wd, name + ".log")):
         if line.startswith("power:"):
-            print(line)
-        if re.match(r"^\s*(Error|.*simulation(s)? (aborted|interrupted))", line, re.I):
-            sys.exit(f"power: {name}: {line.strip()}")
-        m = FIG.match(line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
+            print(line.rstrip())
     return figs
 
 

@@ -41,15 +41,47 @@ def _env(name):
     return value
 
 
+def inline_deck(path, seen=()):
+    """The deck at PATH with its project .include files inlined (paths from the project's
+    root, $ROOT replaced); an include that is not a project file (one the run folder holds)
+    stays as written."""
+    out = []
+    for line in open(path):
+        tok = line.split()
+        if tok and tok[0].lower() == ".include" and not os.path.isabs(tok[1]) \
+                and os.path.exists(os.path.join(ROOT, tok[1])):
+            inc = os.path.join(ROOT, tok[1])
+            if inc in seen:
+                raise BlockRunError(f"{inc} includes itself")
+            out.append(inline_deck(inc, seen + (inc,)))
+        else:
+            out.append(line.replace("$ROOT", ROOT))
+    return "".join(out)
+
+
 def run_deck(name, body, workdir):
     """Write deck NAME.sp (header and cells included), run ngspice, return its figures."""
     header = _env("SIGNOFF_HEADER")
     netlist = _env("SIGNOFF_NETLIST")
+    return run_file(name, f"{name}: block run for the model\n.include {header}\n"
+                          f".include {netlist}\n{body}\n.end\n", workdir)
+
+
+def bench_deck(name, workdir):
+    """Run benches/NAME.sp, its project includes inlined, with the header and cells after its
+    title line; return its figures."""
+    title, rest = inline_deck(os.path.join(ROOT, "benches", name + ".sp")).split("\n", 1)
+    header = _env("SIGNOFF_HEADER")
+    netlist = _env("SIGNOFF_NETLIST")
+    return run_file(name, f"{title}\n.include {header}\n.include {netlist}\n{rest}", workdir)
+
+
+def run_file(name, deck, workdir):
+    """Write DECK to NAME.sp in WORKDIR, run ngspice, keep NAME.log, return the figures it
+    printed; an exit status, an error line or an aborted simulation raises BlockRunError."""
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
-        f.write(f"{name}: block run for the model\n.include {header}\n.include {netlist}\n")
-        f.write(body)
-        f.write("\n.end\n")
+        f.write(deck)
     proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     with open(os.path.join(workdir, name + ".log"), "w") as f:
@@ -57,7 +89,8 @@ def run_deck(name, body, workdir):
     if proc.returncode != 0:
         raise BlockRunError(f"{name}: ngspice exited {proc.returncode} (see {name}.log)")
     for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.I) and "gmin" not in line.lower():
+        if (re.search(r"\berror\b", line, re.I) and "gmin" not in line.lower()) \
+                or re.search(r"simulations? (aborted|interrupted)", line, re.I):
             raise BlockRunError(f"{name}: ngspice error: {line.strip()}")
     figs = {}
     for line in log.splitlines():

@@ -19,29 +19,15 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import part as mp  # noqa: E402
+from model.blocks import inline_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N = 256
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def inline(path, seen=()):
-    """The deck with its project .include files inlined, paths from the project's root."""
-    out = []
-    for line in open(path):
-        tok = line.split()
-        if tok and tok[0].lower() == ".include" and not os.path.isabs(tok[1]):
-            inc = os.path.join(ROOT, tok[1])
-            if inc in seen:
-                raise SystemExit(f"model_match: {inc} includes itself")
-            out.append(inline(inc, seen + (inc,)))
-        else:
-            out.append(line.replace("$ROOT", ROOT))
-    return "".join(out)
-
-
 def circuit(wd):
-    body = inline(os.path.join(ROOT, "benches", "conv256.sp"))
+    body = inline_deck(os.path.join(ROOT, "benches", "conv256.sp"))
     title, rest = body.split("\n", 1)
     deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
