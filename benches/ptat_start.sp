@@ -1,17 +1,20 @@
-ptat_start: bq_ptat start-up and settling after a 10 us supply ramp
+ptat_start: bq_ptat start-up and settling after a 10 us supply ramp, loaded by its next stages
 
 xdut vdd 0 o1 o2 o3 o4 bq_ptat
-* each output into an NMOS diode to VSS, as its consumer takes it (pin about 0.7 V)
+* IPTAT_DAC through the ammeter into bq_dac (code 32) and bq_s2d, IBIAS_AUX into bq_s2d's
+* VCMS, as bq_afe connects them
 vm1 o1 l1 0
-vm2 o2 l2 0
-vm3 o3 l3 0
-vm4 o4 l4 0
-xl1 l1 l1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xl2 l2 l2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xl3 l3 l3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
-xl4 l4 l4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xdac vdd 0 l1 idac vdd 0 0 0 0 0 bq_dac
+xs2d vdd 0 idac vinp vinn o4 bq_s2d
+* the modulator's switched input capacitors as their mean resistance, 2 / (fs Cs1) between
+* VINP and VINN (the bottom plates are shorted in P2): 500 kHz, Cs1 = 200 fF
+.param fs = 500k cs1 = 200f
+rsc vinp vinn {2 / (fs * cs1)}
+* the OTAs' bias inputs: each OTA's IBIAS diode (bq_ota1 W 4 L 2 nf 4, bq_ota2 W 2 L 2 nf 4)
+xl2 o2 o2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xl3 o3 o3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
-* Gear integration: the trapezoidal rule rings in the branch current of the ammeters
+* Gear integration: the trapezoidal rule rings in the branch current of the ammeter
 .option method=gear
 
 * transient: ramp from 0; the op below uses the DC value
@@ -20,7 +23,8 @@ vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * seeds for the forced-start op only
 .nodeset v(xdut.g)={vdd-1.4} v(xdut.x2)={vdd-1.3} v(xdut.d)={vdd-1.3} v(xdut.a)=0.68 v(xdut.b)=0.68
 + v(xdut.e2)=0.57 v(xdut.t)=0.15 v(xdut.xs)=0 v(xdut.xsb)={vdd} v(xdut.vbn)=0.6 v(xdut.vb6)=0.6
-* zero start: with uic ngspice starts the transient from the nodesets, unless .ic says 0 V
+* zero start: with uic ngspice starts the transient from the nodesets, unless .ic says 0 V;
+* the nodes of bq_dac and bq_s2d have no nodesets and start at 0 V
 .ic v(xdut.g)=0 v(xdut.x2)=0 v(xdut.d)=0 v(xdut.a)=0 v(xdut.b)=0
 + v(xdut.e2)=0 v(xdut.t)=0 v(xdut.xs)=0 v(xdut.xsb)=0 v(xdut.vbn)=0 v(xdut.vb6)=0
 

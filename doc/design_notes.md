@@ -73,7 +73,7 @@ At each temperature (changed inside the run, so the sample's mismatch is kept): 
 
 ## ptat_start.sp
 
-The supply ramps 0 -> vdd in 10 us. settle_us is the time from the start of the ramp until IPTAT_DAC stays within 0.1 % of its value at 300 us. It is printed only when that value lies within 5 % of the forced-start operating point (an op seeded on the running state, below) and the start-up has released (its current into the core under 1 nA); a core left in its zero state, or a start-up that never lets go, prints no settle_us and misses the row. startup_leak_na: current from the start-up switches MSG and MSX into the core's gate node G at 300 us (channel and source junction); pA and below is expected, so it is printed as it is.
+bq_ptat carries its next stages as bq_afe connects them: IPTAT_DAC through an ammeter into bq_dac (code 32), whose output feeds bq_s2d; IBIAS_AUX into bq_s2d's VCMS; VINP and VINN joined by the modulator's switched input capacitors as their mean resistance, 2 / (fs Cs1) = 20 Mohm at 500 kHz and 200 fF; IBIAS_OTA1 and IBIAS_OTA2 into NMOS diodes as the OTAs' bias inputs (W 4 L 2 nf 4, W 2 L 2 nf 4). The nodes of bq_dac and bq_s2d start at 0 V. The supply ramps 0 -> vdd in 10 us. settle_us is the time from the start of the ramp until IPTAT_DAC stays within 0.1 % of its value at 300 us. It is printed only when that value lies within 5 % of the forced-start operating point (an op seeded on the running state, below) and the start-up has released (its current into the core under 1 nA); a core left in its zero state, or a start-up that never lets go, prints no settle_us and misses the row. startup_leak_na: current from the start-up switches MSG and MSX into the core's gate node G at 300 us (channel and source junction); pA and below is expected, so it is printed as it is.
 
 ## s2d_headroom.sp
 
