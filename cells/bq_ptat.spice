@@ -231,7 +231,8 @@ XPO1 IBIAS_OTA1 G no1 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 
 XRO2 VDD no2 VSS sky130_fd_pr__res_high_po w=1 l=3000
 XPO2 IBIAS_OTA2 G no2 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRAX VDD nax VSS sky130_fd_pr__res_high_po w=1 l=3000
-XPAX IBIAS_AUX G nax VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPAX axn G nax VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* XPAX drives IBIAS_AUX through the second mirror pair at the end of the cell
 * start-up sense: 0.25 uA into MNB
 XRB VDD nb VSS sky130_fd_pr__res_high_po w=1 l=6000
 XPB VBN G nb VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -286,4 +287,18 @@ XMS1 Y  XS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMSG Y  XS G   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSX X2 XS G   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSY D  XS X2  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- IBIAS_AUX through a second mirror pair, so that no device on G has a port as its drain:
+* bq_s2d's start-up drives its VCMS, which is this port, to 1.3 V; that took an output on G
+* out of saturation and kicked G (design-failure notes, PTAT start-up under load). The pair is
+* the cell's last devices, so every other device keeps its mismatch draw (the kit draws per
+* instance, in netlist order)
+* MAX : MAY = 5 : 1, unit W 1 L 4 at 0.1 uA: gm/ID 20 at 0.13 uA/um, VGS 0.58 V, L 4, tt table
+XMAX axn axn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAY axp axn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PAY : PAZ = 1 : 5, pfet unit W 1 L 4 at 0.1 uA: gm/ID 15 at 0.07 uA/um, VSG 1.10 V, L 4, tt
+* table; PAZ's VDsat 0.09 V at ss_cold, -40 C and 0.14 V at ff_hot, 105 C (operating points,
+* 2026-12-26): it stays saturated up to IBIAS_AUX = VDD - 0.15 V
+XPAY axp axp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAZ IBIAS_AUX axp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bq_ptat

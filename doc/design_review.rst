@@ -2,9 +2,9 @@ Design review table
 ===================
 
 Every finding of the design reviews of bisque-sense (the review of the architecture, R1 to
-R9; the review of the first cut, R10 to R17; the review of the revised plan, R18 to R23; and
-the second review's cases 1 to 4), with the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A guard is a bench and row of
+R9; the review of the first cut, R10 to R17; the review of the revised plan, R18 to R23; the
+second review's cases 1 to 4; and F1, found on the built circuit), with the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A guard is a bench and row of
 ``signoff run signoff/bisque.toml``, a ``[[fault]]`` of that configuration or of
 ``signoff/bq_ota1.toml``, or a pytest case under ``tests/``. Where a guard is not built yet,
 the row says so and the part stands in ``signoff/pending``. Figures are in the README's table
@@ -203,9 +203,9 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - The settling wait before counting has no length.
      - high
      - bq_ctrl holds LOOP_RST ≥ 32 clocks after START; bq_dac's low-bit line is buffered
-       (a follower from the diode's cascode drain), so the input settles about 82 us after the
+       (a follower from the diode's cascode drain), so the input settles about 83 us after the
        ramp's start at tt rather than 233 us (design-failure notes, conv_ramp); the datasheet
-       asks for the first START 200 us after power-up (117 us at ss, -40 C).
+       asks for the first START 200 us after power-up (120 us at ss, -40 C).
      - project row ``count_ramp`` (conv_ramp: START during the supply ramp, the count judged
        against 256 vin/vref of the same run with its input settled); locked row
        ``ctrl_bench`` (LOOP_RST held at least 32 clocks before every release); conv256
@@ -218,3 +218,9 @@ Severity: *high*, the converter misses a row of the specification or converts wr
      - DONE falls when START is accepted and rises once COUNT is valid; BUSY a pin.
      - locked row ``ctrl_bench``: DONE stays high until the next accepted START, COUNT stable
        while DONE is high, BUSY and DONE never both high.
+   * - F1
+     - ptat_start loaded bq_ptat with diodes; with its real loads bq_s2d's start-up drove
+       IBIAS_AUX to 1.3 V, kicking G: 94 us at ss_cold.
+     - high
+     - IBIAS_AUX through a second mirror pair.
+     - ptat_start with its real loads; ``[[fault]]`` aux_on_gate_line.patch.

@@ -5,7 +5,7 @@ import docutils.core
 import docutils.nodes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-IDS = [f"R{k}" for k in range(1, 24)] + [f"case {k}" for k in range(1, 5)]
+IDS = [f"R{k}" for k in range(1, 24)] + [f"case {k}" for k in range(1, 5)] + ["F1"]
 
 
 def table_rows():

@@ -41,7 +41,7 @@ Every figure below names its run: unless a line says otherwise, the clean-clone 
 | DONE rises, BUSY falls | N + 33 T after acceptance | COUNT loaded on the same edge |
 | conversion time | 256: 0.58 ms; 4096: 8.26 ms | from START to DONE, with the synchroniser |
 | after RST_N | DONE, BUSY low, COUNT 0, LOOP_RST high | the reset test of the Icarus bench (row ctrl_reset) |
-| after power-up | first START at least 200 us after VDD is up | a START during the 10 us supply ramp converts a settled input at tt (conv_ramp: the input moves 0.05 % over the conversion, count_ramp met); the input settles to 0.1 % 82 us after the ramp's start at tt, 117 us at ss -40 C 1.62 V, 63 us at ff 105 C 1.98 V (chain runs of bq_ptat, bq_dac and bq_s2d from the ramp, every node at zero, ngspice, 2026-12-25 14:40 UTC), while bq_ctrl releases the loop about 75 us after a START given during the ramp; conv_ramp runs at tt only |
+| after power-up | first START at least 200 us after VDD is up | a START during the 10 us supply ramp converts a settled input at tt (conv_ramp: the input moves 0.05 % over the conversion, count_ramp met); the PTAT current settles to 0.1 % within 50 us at every corner with its loads (row ptat_settle); the input settles to 0.1 % 83 us after the ramp's start at tt, 27 C, 120 us at ss -40 C 1.62 V, 62.5 us at ff 105 C 1.98 V (ptat_start's deck: bq_ptat loaded by bq_dac at code 32 and bq_s2d, every node at zero, with VINP - VINN saved; ngspice, 2026-12-26 01:54 UTC), while bq_ctrl releases the loop about 75 us after a START given during the ramp; conv_ramp runs at tt only |
 
 A START while BUSY is ignored; a START held high across DONE starts no second conversion
 (it is taken on its rising edge). RST_N low in a conversion stops it at once.

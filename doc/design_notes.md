@@ -21,7 +21,9 @@ unchanged.
 
 Ports: VDD, VSS; outputs source current from PMOS mirror drains into each consumer's NMOS
 diode: IPTAT_DAC 1.0 uA, IBIAS_OTA1 1.0 uA, IBIAS_OTA2 0.5 uA, IBIAS_AUX 0.5 uA at 27 C, all
-PTAT. Core: the loop amplifier forces V(A) = V(B), so I R1 = VT ln 64 with Q1 : Q2 = 3 : 192
+PTAT. IBIAS_AUX goes to bq_s2d's VCMS, which swings to 1.3 V while bq_s2d starts, so it
+leaves through a second mirror pair (MAX, MAY, PAY, PAZ) and no device on G has it as its
+drain. Core: the loop amplifier forces V(A) = V(B), so I R1 = VT ln 64 with Q1 : Q2 = 3 : 192
 pnp_05v5 units and R1 = 12 res_high_po segments (about 108 kohm): 1 uA at 27 C.
 
 The additive offsets in series with dVBE (input pair, load, the pnp's xti) count relative to
@@ -35,9 +37,10 @@ as about T^-1.25, so the product is nearly a constant offset. Degenerating the m
 amplifier from the core (a PTAT current) keeps gm1 = I/(n VT) flat over temperature. Its
 positive local loop (G to PBF to M6) is far below the main loop at DC and limited by 1/gm5
 above the dominant pole; a DC solver can still find an unbalanced point at -40 C, and a
-transient started there returns to the right point. Supply current at 1.8 V, 27 C: 6.45 uA
-(core 2.0, stage 2 2.29, tail 0.99, start-up pull-up 0.69, start-up sense 0.25, amplifier
-bias 0.20), against the architecture's 3.0 uA (pending as ptat_current).
+transient started there returns to the right point. Supply current at 1.8 V, 27 C: 7.06 uA
+(core 2.0, stage 2 2.29, tail 0.99, start-up pull-up 0.69, IBIAS_AUX's second mirror pair
+0.61, start-up sense 0.25, amplifier bias 0.20), against the architecture's 3.0 uA (pending
+as ptat_current).
 
 ## bq_sdm.spice
 
