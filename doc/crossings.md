@@ -73,15 +73,17 @@ low supply, costs 2 % of a 0.95 us phase.
 
 Run 2026-12-24, 16:33 .. 16:48 UTC, `signoff sim signoff/crossings.toml BENCH --corner C --at
 temp=T --samples 0`, each crossing corner at its own temperature, with the 1 : 64 PTAT core
-and the S2D's L 20 stacks of this round (ptat_start from a zero start).
+and the S2D's L 20 stacks of this round (ptat_start from a zero start). The ptat_start column
+was run again on 2026-12-26, 02:10 UTC (`--samples 0`), with bq_ptat loaded by bq_dac, bq_s2d
+and the OTAs' bias diodes and IBIAS_AUX leaving through its second mirror pair.
 
 | corner | T | ptat_start settle_us | ptat_loop pm_deg | dac_gain err % | s2d_headroom mV | chain_supply % |
 |---|---|---|---|---|---|---|
-| ss_m40_162 | -40 | 38.85 | 58.2 | 0.0934 | 86.0 | 0.0143 |
-| ss_m40_198 | -40 | 37.25 | 60.7 | 0.0728 | 85.8 | (one sweep with ss_m40_162) |
-| ff_105_162 | 105 | 45.73 | 57.8 | 0.0271 | 79.5 | 0.0259 |
-| ss_m40_162_rclow | -40 | 41.05 | 45.2 | 0.0934 | 77.0 | 0.0118 |
-| ff_105_198_rchigh | 105 | 44.04 | 65.6 | 0.0354 | 86.8 | 0.0187 |
+| ss_m40_162 | -40 | 38.82 | 58.2 | 0.0934 | 86.0 | 0.0143 |
+| ss_m40_198 | -40 | 37.29 | 60.7 | 0.0728 | 85.8 | (one sweep with ss_m40_162) |
+| ff_105_162 | 105 | 45.66 | 57.8 | 0.0271 | 79.5 | 0.0259 |
+| ss_m40_162_rclow | -40 | 41.16 | 45.2 | 0.0934 | 77.0 | 0.0118 |
+| ff_105_198_rchigh | 105 | 43.85 | 65.6 | 0.0354 | 86.8 | 0.0187 |
 
 Every block works at every crossing and every row holds; the PTAT loop's margin is thinnest
 with slow transistors and low passives (45.2 deg against 45), which sized Cc (10.1 pF; 9.5 pF
