@@ -47,12 +47,18 @@ said there and in the design-failure notes.
 Every row of the specification (the locked limits) and the project's own rows, from one
 whole sign-off run, `bash .ci/run` (which calls `make test`: pytest, `signoff run
 signoff/bq_ota1.toml`, `signoff run signoff/bisque.toml -j 8`) on a clean clone of commit
-161758a, CI=true and an empty HOME, this machine (8 cores), started 2026-12-25 13:55 UTC;
-wall time 2545 s (42 minutes). It ended SIGNOFF OPEN: everything that failed is in
+85f2bd3, CI=true and an empty HOME, this machine (8 cores), started 2026-12-26 02:09 UTC;
+wall time 3040 s (51 minutes). It ended SIGNOFF OPEN: everything that failed is in
 signoff/pending (mod_offset_on_sigma, 50 of 51 rows met). Row 7, power, is met with the
-counter on transistors: 56.33 uW against 65 (49.61 before bq_dac's low-bit line got its
-buffer, which count_ramp needed: design-failure notes, conv_ramp). Both configurations' faults passed: the layout fault (LVS), the start-up fault
-(ptat_settle), the logic fault (ctrl_bench) and the capacitor-ratio fault (model_trim_tt).
+counter on transistors: 57.45 uW against 65 (56.33 before IBIAS_AUX's second mirror pair in
+bq_ptat, design-failure notes, PTAT start-up under load; 49.61 before bq_dac's low-bit line
+got its buffer, which count_ramp needed: design-failure notes, conv_ramp). Both
+configurations' faults passed: the layout fault (LVS), the two start-up faults (ptat_settle:
+no start-up, and IBIAS_AUX straight from the gate line), the logic fault (ctrl_bench) and the
+capacitor-ratio fault (model_trim_tt). The stretch rows trim_error_stretch (1.567 C at
+ss_cold sample 13 against 1.5) and noise_stretch are missed; the first was met (1.445 C) on
+the mismatch draws before bq_ptat's four new instances, which shift the later blocks' draws in
+the model's chain runs (design-failure notes, PTAT start-up under load).
 The datasheet (doc/datasheet.md) gives the same rows with what each was simulated on.
 
 Netlists: rows on bq_ota1 and every whole-circuit run (conv256, conv_ramp, model_match,
@@ -64,24 +70,24 @@ on block runs of the cells at each corner and sample; ctrl_bench and ctrl_reset 
 simulation, ctrl_route and the slack rows the routed block in OpenSTA; every other row is on
 the schematic netlists.
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a). Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3). Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state |
 |---|---|---|---|---|---|
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9739 counts | ss_cold temp=-40 | met |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.974 counts | ss_cold temp=-40 | met |
 | count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.179 counts | tt | met |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met |
-| ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.65 us | ss_cold temp=105 | met |
-| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1241 % | tt sample 11 | met |
-| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.445 C | ss_cold sample 16 | met |
-| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.445 C | ss_cold sample 16 | stretch, met |
-| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | ss_cold sample 6 | stretch, missed |
-| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 56.33 uW | tt | met |
+| ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.89 us | ss_cold temp=105 | met |
+| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1174 % | tt sample 19 | met |
+| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.567 C | ss_cold sample 13 | met |
+| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.567 C | ss_cold sample 13 | stretch, missed |
+| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 8 | stretch, missed |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 57.45 uW | tt | met |
 | model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=27 | met |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported |
@@ -93,19 +99,19 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (co
 | ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met |
 | ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met |
 | chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 1.123 counts | tt sample 3 | met |
-| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | 1.189 counts | tt | met |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.8879 counts | tt sample 1 | met |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | 0.1881 counts | tt | met |
 | int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met |
 | int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met |
 | mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending |
 | startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met |
 | dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.1078 % | ss_cold | met |
 | dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.115 LSB | tt, 3sigma of 20 samples | met |
-| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02611 % | ss_cold temp=105 | met |
-| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.18 mV | ss_cold temp=105 | met |
+| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02628 % | ss_cold temp=105 | met |
+| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.2 mV | ss_cold temp=105 | met |
 | ptat_offset_sigma | PTAT loop additive offset as dVBE, sigma of 20 samples (error budget: 150 uV) | ≤ 150 uV | 116.2 uV | tt, sigma of 20 samples | met |
 | s2d_offset_sigma | S2D additive offset as dVBE, sigma of 20 samples (error budget: 100 uV) | ≤ 100 uV | 82.49 uV | tt, sigma of 20 samples | met |
-| ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.45 us | tt sample 4 | met |
+| ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.32 us | tt sample 4 | met |
 | dac_line_pm | bq_dac's low-bit line buffer loop, phase margin from the step's overshoot (two-pole loop) | ≥ 45 deg | 52.71 deg | ff_hot temp=105 | met |
 | ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.96 dB | tt | met |
 | ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.87 dB | ss_cold temp=105 | met |
@@ -123,12 +129,12 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (co
 | clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met |
 | clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met |
 | cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met |
-| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.005 C | tt | met |
-| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00232 % | tt | met |
+| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met |
+| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00222 % | tt | met |
 
 model_match: the model's count and the whole circuit's (bq_ctrl's COUNT) at tt are equal at
 -40 and 105 C (120, 193) and differ by one count at 27 C (153 / 154); the balance errors are the
-model's -0.006 .. +0.001 against the circuit's +0.195 .. +0.296 count, so about a quarter
+model's -0.006 .. +0.001 against the circuit's +0.195 .. +0.297 count, so about a quarter
 count of the circuit's charge balance is not in the model (the chopped modulator's residual
 offset is the likeliest part; the model leaves it out, see the datasheet).
 
@@ -150,15 +156,15 @@ bits, CHOP on every clock. No run was made with MBS at W 160. Earlier runs (01:3
 
 ### Error budget, measured on the model
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a); 61 parts (model_trim's corners and mismatch samples).
+Run: clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3); 61 parts (model_trim's corners and mismatch samples).
 
 | part of the error after trim | worst | mean | architecture's budget for it |
 |---|---|---|---|
-| trim residual: the gain error left at 27 C, alone | 0.47 K | 0.23 K | trim residual (row 5) 0.68 K |
-| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.22 K | 0.39 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
+| trim residual: the gain error left at 27 C, alone | 0.44 K | 0.24 K | trim residual (row 5) 0.68 K |
+| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.06 K | 0.31 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
 | the chain at 1.62 or 1.98 V against 1.8 V | 0.10 K | 0.10 K | supply drift 0.19 K |
-| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.17 K | 0.12 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
-| all together (row 6) | 1.45 K | 0.60 K | 2.84 K (row 6: 3 K) |
+| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.17 K | 0.13 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
+| all together (row 6) | 1.57 K | 0.54 K | 2.84 K (row 6: 3 K) |
 
 The parts' worst values fall at different temperatures, supplies and parts, so they do not add up to the total's.
 
@@ -166,33 +172,37 @@ The parts' worst values fall at different temperatures, supplies and parts, so t
 
 With any XSPICE instance (bq_ctrl in d_cosim) ngspice lowers trtol to 1 for the whole
 circuit; the whole-circuit decks set it to 3 with xtrtol (design-failure notes, d_cosim),
-which cut their time by about a third against the CI run of 03:54 UTC (16 to 21 minutes). They still take
-11 to 15 minutes under CI's load, against the architecture's 10 at tt and 15 at any point.
-The power run takes its two blocks one after the other (bq_afe, then bq_ctrl's routed
-netlist fed bq_afe's bit stream): 14.6 minutes under this load against 27.3 for the one
-transient of both in the CI run of 08:38 UTC; its time-out is the likely cause of the
-failed CI run after that one, whose output on record does not name the row (design-failure
-notes, power).
+which cut their time by about a third against the CI run of 2026-12-25 03:54 UTC (16 to 21
+minutes). In this run the first seven conv256 runs took 10.7 to 13.8 minutes; the later
+whole-circuit runs, started while model_trim's 60 runs and the block benches shared the
+cores, took 16 to 19.5 minutes, against the architecture's 10 at tt and 15 at any point
+(11.1 to 13.6 minutes for the same runs in the CI run of 2026-12-25 13:55 UTC, on the
+machine of that session). The power run takes its two blocks one after the other (bq_afe,
+then bq_ctrl's routed netlist fed bq_afe's bit stream): 18.0 minutes here against 27.3 for
+the one transient of both in the CI run of 2026-12-25 08:38 UTC, whose time-out is the likely
+cause of the failed CI run after that one (design-failure notes, power). Every run is inside
+its bench's time-out (30 minutes; model_match 40).
 
 | run | wall time |
 |---|---|
-| conv256, tt 27 C | 11.9 min |
-| conv256, tt -40 / 105 C | 12.8 / 11.3 min |
-| conv256, ss_cold -40 / 105 C | 13.7 / 11.6 min |
-| conv256, ff_hot -40 / 105 C | 15.1 / 11.8 min |
-| conv256, mismatch samples 1 .. 4 | 11.1 .. 11.8 min |
-| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 13.6 / 12.2 / 12.1 min |
-| conv_ramp | 13.0 min |
-| power (bq_afe, then bq_ctrl's routed netlist on transistors) | 14.6 min |
-| sdm_swing, six runs | 5.4 .. 7.5 min |
-| model_trim, 60 runs | 31 .. 50 s each |
-| model_fit | 34 s |
-| ctrl_flow (stock ORFS, two threads, and the STA) | 146 s |
-| ctrl_test | 2 s |
-| whole CI run | 2545 s (42 min) |
+| conv256, tt 27 C | 12.6 min |
+| conv256, tt -40 / 105 C | 12.4 / 11.3 min |
+| conv256, ss_cold -40 / 105 C | 13.6 / 10.7 min |
+| conv256, ff_hot -40 / 105 C | 13.8 / 11.2 min |
+| conv256, mismatch samples 1 .. 4 | 16.0 .. 18.4 min |
+| model_match, tt -40 / 27 / 105 C (the whole circuit and the model) | 19.5 / 16.9 / 17.1 min |
+| conv_ramp | 17.1 min |
+| power (bq_afe, then bq_ctrl's routed netlist on transistors) | 18.0 min |
+| sdm_swing, six runs | 5.9 .. 8.2 min |
+| model_trim, 60 runs | 29 .. 43 s each |
+| model_fit | 43 s |
+| ctrl_flow (stock ORFS, two threads, and the STA) | 115 s |
+| ctrl_test | 1 s |
+| whole CI run | 3040 s (51 min) |
 
-From the run folders' command and log files of the CI run. Other runs shared the 8 cores
-with it: `make convert4096`'s two runs, one until 14:24 UTC and one throughout.
+From the first and last file times of each run folder of the CI run. Other runs shared the 8
+cores with it only at its start: five ptat_start runs at the crossings, about a minute from
+02:10 UTC.
 
 ### OTA1 layout
 

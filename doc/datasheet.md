@@ -9,7 +9,7 @@ board, and the conversion control (bq_ctrl) counts its ones over 256 or 4096 clo
 500 kHz clock. One production trim at one temperature sets the gain code; the firmware reads
 the temperature from COUNT with one fixed polynomial.
 
-Every figure below names its run: unless a line says otherwise, the clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a).
+Every figure below names its run: unless a line says otherwise, the clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3).
 
 ## Pins
 
@@ -81,24 +81,24 @@ With 256 clocks, use the same f with mu = COUNT / 256 (its quantisation is 2 C a
 
 ## Rows
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a). Values are the worst over the row's points.
+Run: clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3). Values are the worst over the row's points.
 
 | row | specification | limit | value | where | state | basis |
 |---|---|---|---|---|---|---|
 | ota1_dc_gain | OTA1 DC gain (differential, in its integrator) | ≥ 55 dB | 70.87 dB | ss_cold temp=105 | met | OTA1 extracted |
 | ota1_pm_dm | OTA1 differential loop phase margin | ≥ 50 deg | 55.08 deg | ss_cold temp=-40 | met | OTA1 extracted |
 | ota1_pm_cm | OTA1 common-mode (CMFB) loop phase margin | ≥ 50 deg | 94.47 deg | tt temp=-40 | met | OTA1 extracted |
-| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.9739 counts | ss_cold temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_error | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit | ≤ 4 counts | 0.974 counts | ss_cold temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
 | count256_tt | \|count - 256 Vin/Vref\|, 256 clocks, whole circuit, at typical | ≤ 4 counts | 1.179 counts | tt | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
 | ota2_pm_dm | OTA2 differential loop phase margin | ≥ 45 deg | 74.83 deg | ss_cold temp=-40 | met | schematic |
 | ota2_pm_cm | OTA2 common-mode (CMFB) loop phase margin | ≥ 45 deg | 91.08 deg | ff_hot temp=-40 | met | schematic |
 | ptat_loop_pm | PTAT core amplifier loop phase margin | ≥ 45 deg | 52.37 deg | ff_hot temp=-40 | met | schematic |
-| ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.65 us | ss_cold temp=105 | met | schematic |
-| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1241 % | tt sample 11 | met | model from block runs |
-| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.445 C | ss_cold sample 16 | met | model from block runs |
-| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.445 C | ss_cold sample 16 | stretch, met | model from block runs |
-| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | ss_cold sample 6 | stretch, missed | model from block runs |
-| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 56.33 uW | tt | met | transistors, OTA1 extracted, bq_ctrl's routed netlist (cells, no wires) |
+| ptat_settle | PTAT generator start-up and settling after a 10 us supply ramp | ≤ 50 us | 44.89 us | ss_cold temp=105 | met | schematic |
+| trim_residual | \|gain error\| at the trim temperature after trim | ≤ 0.2 % | 0.1174 % | tt sample 19 | met | model from block runs |
+| trim_error | max \|error\| after one-point trim, -40 to 105 C, 4096 clocks | ≤ 3 C | 1.567 C | ss_cold sample 13 | met | model from block runs |
+| trim_error_stretch | stretch: max \|error\| after one-point trim | ≤ 1.5 C | 1.567 C | ss_cold sample 13 | stretch, missed | model from block runs |
+| noise_stretch | stretch: model conversion noise, 4096 clocks | ≤ 0.05 C | 0.0621 C | tt sample 8 | stretch, missed | model from block runs |
+| power | supply power at 1.8 V, 27 C, clock generator and counter included | ≤ 65 uW | 57.45 uW | tt | met | transistors, OTA1 extracted, bq_ctrl's routed netlist (cells, no wires) |
 | model_match | \|model count - transistor count\|, 256 clocks | ≤ 2 counts | 1 counts | tt temp=27 | met | whole circuit and model |
 | ptat_offset | PTAT loop input-referred offset, sigma | reported | 116.2 uV | tt, sigma of 20 samples | reported | schematic |
 | s2d_offset | single-to-differential stage input-referred offset, sigma (as delta-VBE) | reported | 82.49 uV | tt, sigma of 20 samples | reported | schematic |
@@ -110,19 +110,19 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (co
 | ctrl_slack_slow | bq_ctrl worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.1831 ns | tt | met | routed (OpenROAD, OpenSTA) |
 | ctrl_slack_fast | bq_ctrl worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.1314 ns | tt | met | routed (OpenROAD, OpenSTA) |
 | chop_missing | clocks of the conversion on which CHOP did not toggle (design review R16) | ≤ 0 clocks | 0 clocks | tt temp=-40 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
-| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 1.123 counts | tt sample 3 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
-| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | 1.189 counts | tt | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count256_mc | \|count - 256 Vin/Vref\| over mismatch, every sample, whole circuit | ≤ 4 counts | 0.8879 counts | tt sample 1 | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
+| count_ramp | \|count - 256 Vin/Vref\| of a conversion started during the supply ramp, input settled over it | ≤ 4 counts | 0.1881 counts | tt | met | transistors, OTA1 extracted, bq_ctrl in Icarus |
 | int1_swing | integrator 1 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1406 V | ff_hot mu=0.8 | met | transistors, OTA1 extracted |
 | int2_swing | integrator 2 output, largest excursion a side from VCM over a conversion at mu 0.42 and 0.80 (design review R1) | ≤ 0.2 V | 0.1102 V | ss_cold mu=0.8 | met | transistors, OTA1 extracted |
 | mod_offset_on_sigma | modulator input-referred offset, chopping on, sigma of 20 samples (error budget 100 uV) | ≤ 100 uV | 234.9 uV | tt, sigma of 20 samples | missed, pending | transistors, OTA1 extracted |
 | startup_leak | PTAT start-up current into the core after start-up | ≤ 0.1 nA | 0.02047 nA | ff_hot temp=105 | met | schematic |
 | dac_gain_err | DAC gain at codes 0, 31, 32, 63 against 2 (0.92 + 0.0025 code), largest error | ≤ 0.2 % | 0.1078 % | ss_cold | met | schematic |
 | dac_carry_dnl | DAC carry DNL at code 31 -> 32, 3 sigma over mismatch | ≥ -0.18 and ≤ 0.18 LSB | -0.115 LSB | tt, 3sigma of 20 samples | met | schematic |
-| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02611 % | ss_cold temp=105 | met | schematic |
-| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.18 mV | ss_cold temp=105 | met | schematic |
+| chain_supply | PTAT-DAC-S2D gain change from 1.8 V to 1.62 or 1.98 V, trimmed at one supply (second review, case 1) | ≤ 0.05 % | 0.02628 % | ss_cold temp=105 | met | schematic |
+| s2d_headroom | least VDS - VDsat over the output stacks of bq_dac and bq_s2d, trim codes 0 and 63 (design review R20) | ≥ 50 mV | 75.2 mV | ss_cold temp=105 | met | schematic |
 | ptat_offset_sigma | PTAT loop additive offset as dVBE, sigma of 20 samples (error budget: 150 uV) | ≤ 150 uV | 116.2 uV | tt, sigma of 20 samples | met | schematic |
 | s2d_offset_sigma | S2D additive offset as dVBE, sigma of 20 samples (error budget: 100 uV) | ≤ 100 uV | 82.49 uV | tt, sigma of 20 samples | met | schematic |
-| ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.45 us | tt sample 4 | met | schematic |
+| ptat_settle_mc | PTAT start-up and settling within 50 us for every mismatch sample | ≤ 50 us | 31.32 us | tt sample 4 | met | schematic |
 | dac_line_pm | bq_dac's low-bit line buffer loop, phase margin from the step's overshoot (two-pole loop) | ≥ 45 deg | 52.71 deg | ff_hot temp=105 | met | schematic |
 | ota1_gain_typ | OTA1 DC gain at typical, least over chopper states and outputs at 0, +-0.2 V a side (target of the leak budget) | ≥ 65 dB | 80.96 dB | tt | met | OTA1 extracted |
 | ota1_gain_hot | OTA1 DC gain at 105 C: the leak drift 2/A stays within 0.2 K after trim only at >= 60 dB (design review R2) | ≥ 60 dB | 70.87 dB | ss_cold temp=105 | met | OTA1 extracted |
@@ -140,46 +140,47 @@ Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (co
 | clk_enable | EN low holds every phase and CMPCLK low, and the phases run again after it | ≥ 1  | 1  | tt temp=-40 | met | schematic |
 | clk_current | clock generator mean supply current at 500 kHz, 100 fF a phase (architecture budget) | ≤ 3 uA | 1.981 uA | tt | met | schematic |
 | cmp_hold | comparator clocked by bq_clkgen: each bit right and held at one logic level until the next decision, its input stepping across zero by 300 mV at the reset edge | ≥ 1  | 1  | tt temp=-40 | met | schematic |
-| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.005 C | tt | met | model from block runs |
-| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00232 % | tt | met | model from block runs |
+| reading_current | the committed reading function f read against the nominal part as built: largest \|f(mu(T)) - T\|, -40 .. 105 C | ≤ 0.05 C | 0.004 C | tt | met | model from block runs |
+| model_trim_tt | \|gain error\| at the trim temperature after trim, model at tt without mismatch | ≤ 0.2 % | 0.00222 % | tt | met | model from block runs |
 
 ## Error budget after one-point trim (row 6)
 
-Run: clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a); 61 parts (model_trim's corners and mismatch samples).
+Run: clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3); 61 parts (model_trim's corners and mismatch samples).
 
 | part of the error after trim | worst | mean | architecture's budget for it |
 |---|---|---|---|
-| trim residual: the gain error left at 27 C, alone | 0.47 K | 0.23 K | trim residual (row 5) 0.68 K |
-| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.22 K | 0.39 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
+| trim residual: the gain error left at 27 C, alone | 0.44 K | 0.24 K | trim residual (row 5) 0.68 K |
+| the chain at 1.8 V beyond it: PTAT and S2D offsets, mirror drift, curvature and mean offsets about f, the switched-Cs1 load's drift | 1.06 K | 0.31 K | random terms 1.16 K (rss) + curvature 0.3 K + systematic offsets 0.2 K |
 | the chain at 1.62 or 1.98 V against 1.8 V | 0.10 K | 0.10 K | supply drift 0.19 K |
-| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.17 K | 0.12 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
-| all together (row 6) | 1.45 K | 0.60 K | 2.84 K (row 6: 3 K) |
+| the modulator: leak, comparator, reference, the reset count's quantisation, noise | 0.17 K | 0.13 K | quantisation 0.11 K + leak drift 0.2 K + modulator offset 0.07 K |
+| all together (row 6) | 1.57 K | 0.54 K | 2.84 K (row 6: 3 K) |
 
 The parts' worst values fall at different temperatures, supplies and parts, so they do not add up to the total's.
 
 The architecture's budget (architecture, Error budget after one-point trim) sums to 2.84 K
-against row 6's 3 K; the model gives 1.62 K at its worst part and 0.62 K on the mean. The
+against row 6's 3 K; the model gives 1.57 K at its worst part and 0.54 K on the mean. The
 chopped modulator's residual offset (235 uV sigma, project row mod_offset_on_sigma) is not
 in the model; at 3 sigma it would add about 0.16 K at 105 C by the architecture's
 conversion (0.07 K a 100 uV sigma).
 
 ## Power by block
 
-At 1.8 V, 27 C (tt), 500 kHz, from the clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a):
+At 1.8 V, 27 C (tt), 500 kHz, from the clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3):
 
 | block | figure | value | how |
 |---|---|---|---|
-| all of it (row 7) | power.total_uw | 56.33 uW | analog_uw + ctrl_uw: the two blocks on the same ideal supply, over 8 clocks of a running conversion (benches/power.py) |
-| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 55.47 uW | bq_afe alone on the board, converting, LOOP_RST released at 73.5 us, BS loaded by bq_ctrl's input cell (power_afe.sp) |
+| all of it (row 7) | power.total_uw | 57.45 uW | analog_uw + ctrl_uw: the two blocks on the same ideal supply, over 8 clocks of a running conversion (benches/power.py) |
+| bq_afe (PTAT, DAC, S2D, modulator, clock generator) | power.analog_uw | 56.59 uW | bq_afe alone on the board, converting, LOOP_RST released at 73.5 us, BS loaded by bq_ctrl's input cell (power_afe.sp) |
 | of it: OTA1 | ota1_supply | 6.49 uA | block bench (OTA1 extracted) |
 | of it: OTA2 | ota2_supply | 3.29 uA | block bench (schematic) |
 | of it: comparator | cmp_current | 0.073 uA | block bench at 500 kHz |
 | of it: clock generator | clk_current | 1.98 uA | block bench at 500 kHz, 100 fF a phase |
 | of it: bq_dac's low-bit line buffer (MBF, MBS) | MBS's drain current | 3.68 uA | operating point of dac_line's deck at tt, 27 C (ngspice, 2026-12-25); 6.6 uA at ss_cold, -40 C |
+| of it: bq_ptat's own current | VDD current less its four outputs | 7.06 uA | operating point of bq_ptat with its outputs into diodes at tt, 27 C (ngspice, 2026-12-26); 0.61 uA of it IBIAS_AUX's second mirror pair |
 | bq_ctrl | power.ctrl_uw | 0.86 uW | the routed netlist alone (cells/bq_ctrl_gl.spice, 248 sky130_fd_sc_hd cells, without the wires' parasitics), clocked by the board's clock and fed bq_afe's bit stream, counting; its LOOP_RST release within 10 ns of bq_afe's deck (power_ctrl.sp) |
 | reference (from the board) | power.ref_uw | 0.021 uW | reported, not counted |
 
-Row 7 (at most 65 uW, clock generator and counter included) is met: 56.33 uW.
+Row 7 (at most 65 uW, clock generator and counter included) is met: 57.45 uW.
 
 ## Area
 
@@ -197,7 +198,7 @@ Row 7 (at most 65 uW, clock generator and counter included) is met: 56.33 uW.
 
 ![bq_ota1 layout](bq_ota1_layout.png)
 
-error_after_trim.png and count_vs_temp.png: doc/plot_datasheet.py on the clean-clone CI run, bash .ci/run, 2026-12-25 13:55 UTC, 8 cores, 42 min (commit 161758a).
+error_after_trim.png and count_vs_temp.png: doc/plot_datasheet.py on the clean-clone CI run, bash .ci/run, 2026-12-26 02:09 UTC, 8 cores, 51 min (commit 85f2bd3).
 bq_ota1_layout.png: layout/plot_layout.py on build/gds/bq_ota1.gds (2026-12-24).
 
 ## What the model is and is not

@@ -584,4 +584,13 @@ XPAX, every later device of bq_ptat drew other numbers, and ptat_offset_sigma re
 against 116.2 on the same seeds (signoff sim ptat_offset --corner tt, 2026-12-26); the pair
 does not touch the loop, so the two figures are two draws of the same spread, and 20 samples
 leave the row's sigma about ±16 % uncertain. The pair is the cell's last devices, which keeps
-every other device's draws; ptat_offset_sigma is then 116.2 uV again.
+every other device's draws; ptat_offset_sigma is then 116.2 uV again. In decks that hold
+bq_dac or bq_s2d after bq_ptat (the model's chain runs, the whole circuit) their draws still
+move. The CI run of 2026-12-26 02:09 UTC (commit 85f2bd3) gave trim_error 1.567 C at ss_cold
+sample 13, which misses the stretch row trim_error_stretch (1.5; 1.445 C before). model_trim
+at ss_cold, samples 1 .. 13 (signoff sim, 2026-12-26 03:02 UTC), on copies of the project:
+the old bq_ptat with four unconnected devices of the pair's types at its end (so the old
+circuit on the new draws) gave the CI run's value at 11 samples and one count step (0.12 C)
+less at samples 3 and 13 (1.445 C there); the old bq_ptat as it was gave 0.13 .. 1.00 C on the
+old draws (0.13 C at sample 13). The sample that misses is a draw; the pair moves it by one
+count step.
