@@ -289,10 +289,10 @@ XMSX X2 XS G   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XMSY D  XS X2  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- IBIAS_AUX through a second mirror pair, so that no device on G has a port as its drain:
-* bq_s2d's start-up drives its VCMS, which is this port, to 1.3 V; that took an output on G
-* out of saturation and kicked G (design-failure notes, PTAT start-up under load). The pair is
-* the cell's last devices, so every other device keeps its mismatch draw (the kit draws per
-* instance, in netlist order)
+* bq_s2d's start-up drives its VCMS, which is this port, to 1.2 .. 1.5 V; that took an output
+* on G out of saturation and kicked G (design-failure notes, PTAT start-up under load). The
+* pair is the cell's last devices, so every other device keeps its mismatch draw (the kit
+* draws per instance, in netlist order)
 * MAX : MAY = 5 : 1, unit W 1 L 4 at 0.1 uA: gm/ID 20 at 0.13 uA/um, VGS 0.58 V, L 4, tt table
 XMAX axn axn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAY axp axn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -21,7 +21,7 @@ unchanged.
 
 Ports: VDD, VSS; outputs source current from PMOS mirror drains into each consumer's NMOS
 diode: IPTAT_DAC 1.0 uA, IBIAS_OTA1 1.0 uA, IBIAS_OTA2 0.5 uA, IBIAS_AUX 0.5 uA at 27 C, all
-PTAT. IBIAS_AUX goes to bq_s2d's VCMS, which swings to 1.3 V while bq_s2d starts, so it
+PTAT. IBIAS_AUX goes to bq_s2d's VCMS, which swings to 1.2 .. 1.5 V while bq_s2d starts, so it
 leaves through a second mirror pair (MAX, MAY, PAY, PAZ) and no device on G has it as its
 drain. Core: the loop amplifier forces V(A) = V(B), so I R1 = VT ln 64 with Q1 : Q2 = 3 : 192
 pnp_05v5 units and R1 = 12 res_high_po segments (about 108 kohm): 1 uA at 27 C.
