@@ -176,8 +176,8 @@ which cut their time by about a third against the CI run of 2026-12-25 03:54 UTC
 minutes). In this run the first seven conv256 runs took 10.7 to 13.8 minutes; the later
 whole-circuit runs, started while model_trim's 60 runs and the block benches shared the
 cores, took 16 to 19.5 minutes, against the architecture's 10 at tt and 15 at any point
-(11.1 to 13.6 minutes for the same runs in the CI run of 2026-12-25 13:55 UTC, on the
-machine of that session). The power run takes its two blocks one after the other (bq_afe,
+(11.1 to 13.6 minutes for the same runs in the CI run of 2026-12-25 13:55 UTC; what made
+this run slower was not established). The power run takes its two blocks one after the other (bq_afe,
 then bq_ctrl's routed netlist fed bq_afe's bit stream): 18.0 minutes here against 27.3 for
 the one transient of both in the CI run of 2026-12-25 08:38 UTC, whose time-out is the likely
 cause of the failed CI run after that one (design-failure notes, power). Every run is inside
