@@ -3,12 +3,12 @@ Design review table
 
 Every finding of the design reviews of bisque-sense (the review of the architecture, R1 to
 R9; the review of the first cut, R10 to R17; the review of the revised plan, R18 to R23; the
-second review's cases 1 to 4; and F1, found on the built circuit), with the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A guard is a bench and row of
-``signoff run signoff/bisque.toml``, a ``[[fault]]`` of that configuration or of
-``signoff/bq_ota1.toml``, or a pytest case under ``tests/``. Where a guard is not built yet,
-the row says so and the part stands in ``signoff/pending``. Figures are in the README's table
-of results, each with its run.
+second review's cases 1 to 4; and F1, found on the built circuit), with the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. A guard is
+a bench and row of ``signoff run signoff/bisque.toml``, a ``[[fault]]`` of that
+configuration or of ``signoff/bq_ota1.toml``, or a pytest case under ``tests/``. Where a
+guard is not built yet, the row says so and the part stands in ``signoff/pending``. Figures
+are in the README's table of results, each with its run.
 
 Severity: *high*, the converter misses a row of the specification or converts wrong;
 *medium*, a row's margin or the error budget is eaten; *low*, a bench or a document misleads.

@@ -556,41 +556,43 @@ Cause: ptat_start loaded each of bq_ptat's outputs with an NMOS diode, so the ro
 the blocks that bq_afe connects. With them (bq_dac at code 32 into bq_s2d, the modulator's
 input as 2 / (fs Cs1) across VINP-VINN, the OTAs' IBIAS diodes) row 4 missed: 94.2 us at
 ss_cold, -40 C, 81.8 us at ss_cold, 105 C, 77.9 and 69.6 us at tt, 59.0 us at ff_hot, 105 C
-(signoff sim signoff/bisque.toml ptat_start, 2026-12-26 01:26 and 01:30 UTC). bq_s2d's mirror gate GS
-starts at VDD and falls on XFNS's 0.5 uA; when its PMOS outputs turn on, the NMOS sink lags
-while its gate line VBS (about 30 pF, estimated from the gate area) charges from PQ's 1 uA, and GS overshoots. At ss_cold,
--40 C PA sources 2.1 uA while NA sinks 0.8 uA; the difference flows through RL into VCMS,
-which is bq_ptat's IBIAS_AUX, and VCMS rose from 0.73 to 1.29 V on a 1.62 V supply. That took
-XPAX, an output on the gate line G, out of saturation; its channel charge kicked G by 4 mV
-and IPTAT_DAC left its band 90 us after the ramp began. The generator alone settled in 39 us.
-Fix: IBIAS_AUX leaves bq_ptat through a second mirror pair (XPAX into the NMOS diode MAX, MAY
-at 1 : 5 into the PMOS diode PAY, PAZ at 5 : 1 to the port), so no device on G has a port as
-its drain; PAZ's gate line takes the kick. ptat_settle: 38.8 / 44.9 us at ss_cold (-40 / 105
-C), 33.4 / 38.3 us at tt, 34.8 / 43.2 us at ff_hot; ptat_settle_mc 29.9 .. 31.3 us at tt
-(signoff sim, 2026-12-26 01:52 UTC). Cost: 0.61 uA of bq_ptat's own current (7.06 uA at tt,
-27 C); IBIAS_AUX 0.514 uA against 0.507 (operating point, 27 C). The chain's input now settles
-to 0.1 % at 120.0 us at ss_cold, -40 C against 117.4 us with the old output in the same deck,
-82.7 against 82.8 at tt, 27 C, and 62.5 against 63.5 at ff_hot, 105 C (ngspice, 2026-12-26).
+(signoff sim signoff/bisque.toml ptat_start, 2026-12-26 01:26 and 01:30 UTC). bq_s2d's
+mirror gate GS starts at VDD and falls on XFNS's 0.5 uA; when its PMOS outputs turn on, the
+NMOS sink lags while its gate line VBS (about 30 pF, estimated from the gate area) charges
+from PQ's 1 uA, and GS overshoots. At ss_cold, -40 C PA sources 2.1 uA while NA sinks 0.8
+uA; the difference flows through RL into VCMS, which is bq_ptat's IBIAS_AUX, and VCMS rose
+from 0.73 to 1.29 V on a 1.62 V supply. That took XPAX, an output on the gate line G, out of
+saturation; its channel charge kicked G by 4 mV and IPTAT_DAC left its band 90 us after the
+ramp began. The generator alone settled in 39 us.
+Fix: IBIAS_AUX leaves bq_ptat through a second mirror pair (XPAX into the NMOS diode MAX,
+MAY at 1 : 5 into the PMOS diode PAY, PAZ at 5 : 1 to the port), so no device on G has a
+port as its drain; PAZ's gate line takes the kick. ptat_settle: 38.8 / 44.9 us at ss_cold
+(-40 / 105 C), 33.4 / 38.3 us at tt, 34.8 / 43.2 us at ff_hot; ptat_settle_mc 29.9 .. 31.3
+us at tt (signoff sim, 2026-12-26 01:52 UTC). Cost: 0.61 uA of bq_ptat's own current (7.06
+uA at tt, 27 C); IBIAS_AUX 0.514 uA against 0.507 (operating point, 27 C). The chain's input
+now settles to 0.1 % at 120.0 us at ss_cold, -40 C against 117.4 us with the old output in
+the same deck, 82.7 against 82.8 at tt, 27 C, and 62.5 against 63.5 at ff_hot, 105 C
+(ngspice, 2026-12-26).
 Tried on the S2D side first, each in ptat_start's deck at ss_cold, -40 C (ngspice,
 2026-12-26), and not taken: XFNS twice and four times as wide (settling 67.0 and 54.4 us;
-bq_s2d starts earlier, VCMS still 1.30 V); a delay of 1.5 Mohm and 10 pF on PA's cascode gate
-(VBS still lagged, VCMS 1.19 V, 125 us); an lvt follower from VINN onto VBS (VCMS 1.24 V,
-92.7 us); XFNS biased from an ideal 0.36 uA source instead of VCMS's diode, which breaks its
-positive loop through VCMS (VCMS 1.20 V, 71.5 us), and that with the follower (1.12 V,
-38.8 us; an ideal source, not a circuit). Each lowers VCMS's peak by at most 0.17 V; PA's lead is set by VBS's
-charge, about 20 pC (estimated) from 1 uA.
+bq_s2d starts earlier, VCMS still 1.30 V); a delay of 1.5 Mohm and 10 pF on PA's cascode
+gate (VBS still lagged, VCMS 1.19 V, 125 us); an lvt follower from VINN onto VBS (VCMS 1.24
+V, 92.7 us); XFNS biased from an ideal 0.36 uA source instead of VCMS's diode, which breaks
+its positive loop through VCMS (VCMS 1.20 V, 71.5 us), and that with the follower (1.12 V,
+38.8 us; an ideal source, not a circuit). Each lowers VCMS's peak by at most 0.17 V; PA's
+lead is set by VBS's charge, about 20 pC (estimated) from 1 uA.
 Mismatch draws: the kit draws per instance, in netlist order. With the pair placed beside
 XPAX, every later device of bq_ptat drew other numbers, and ptat_offset_sigma read 144.6 uV
 against 116.2 on the same seeds (signoff sim ptat_offset --corner tt, 2026-12-26); the pair
 does not touch the loop, so the two figures are two draws of the same spread, and 20 samples
-leave the row's sigma about ±16 % uncertain. The pair is the cell's last devices, which keeps
-every other device's draws; ptat_offset_sigma is then 116.2 uV again. In decks that hold
-bq_dac or bq_s2d after bq_ptat (the model's chain runs, the whole circuit) their draws still
-move. The CI run of 2026-12-26 02:09 UTC (commit 85f2bd3) gave trim_error 1.567 C at ss_cold
-sample 13, which misses the stretch row trim_error_stretch (1.5; 1.445 C before). model_trim
-at ss_cold, samples 1 .. 13 (signoff sim, 2026-12-26 03:02 UTC), on copies of the project:
-the old bq_ptat with four unconnected devices of the pair's types at its end (so the old
-circuit on the new draws) gave the CI run's value at 11 samples and one count step (0.12 C)
-less at samples 3 and 13 (1.445 C there); the old bq_ptat as it was gave 0.13 .. 1.00 C on the
-old draws (0.13 C at sample 13). The sample that misses is a draw; the pair moves it by one
-count step.
+leave the row's sigma about ±16 % uncertain. The pair is the cell's last devices, which
+keeps every other device's draws; ptat_offset_sigma is then 116.2 uV again. In decks that
+hold bq_dac or bq_s2d after bq_ptat (the model's chain runs, the whole circuit) their draws
+still move. The CI run of 2026-12-26 02:09 UTC (commit 85f2bd3) gave trim_error 1.567 C at
+ss_cold sample 13, which misses the stretch row trim_error_stretch (1.5; 1.445 C before).
+model_trim at ss_cold, samples 1 .. 13 (signoff sim, 2026-12-26 03:02 UTC), on copies of the
+project: the old bq_ptat with four unconnected devices of the pair's types at its end (so
+the old circuit on the new draws) gave the CI run's value at 11 samples and one count step
+(0.12 C) less at samples 3 and 13 (1.445 C there); the old bq_ptat as it was gave 0.13 ..
+1.00 C on the old draws (0.13 C at sample 13). The sample that misses is a draw; the pair
+moves it by one count step.
